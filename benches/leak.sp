@@ -1,0 +1,38 @@
+* leak: zero-input droop from 4 to 40 us after the step, 1 pF range
+* ============================================================================
+* leak.sp   Summing-node leakage with a tenfold slower clock
+* ============================================================================
+.include $ROOT/benches/havcap_rig.inc
+
+* Slots of 3.125 us give 50 us of integration from slot 13.
+.param tclk      = 3.125u
+.param t_release = {16*tclk + 100n}
+.param cref_val  = 4p
+.param stray     = 5p
+.param tstop     = {(18 + 13)*tclk + 45u}
+
+xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
+vfix    fix 0 {vddd}
+vfix0   fix_range0 0 {vddd}
+vfix1   fix_range1 0 0
+
+xrig avdd dvdd vref clk rst_n fix fix_range0 fix_range1
++ cx_plate cr_plate sum_plate vout sum smpr smps range0 range1 havcap_rig
+
+* sensor
+ccx       cx_plate sum_plate {cref_val}
+ccref     cr_plate sum_plate {cref_val}
+cstray    sum_plate 0 {stray}
+
+.csparam tstop = {tstop}
+.option method=gear reltol=1e-3
+.control
+* ngspice would cut trtol to 1 for the logic model's A devices, which
+* triples the time points without changing a reading by 0.1 mV.
+set xtrtol=7
+set filetype=binary
+save v(vout) v(cx_plate)
+tran 20n $&tstop uic
+write leak.raw v(vout) v(cx_plate)
+.endc
+.end

@@ -1,0 +1,59 @@
+* noise: input-referred noise from .noise, 0.25 pF range, 5 pF stray
+* ============================================================================
+* noise.sp   Output noise density in the integrate state
+* ============================================================================
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/havcap_core.spice
+
+.param cref_val = 4p
+.param stray    = 5p
+
+* supplies and reference
+vavdd   avdd_src 0 {vdd}
+ravdd   avdd_src avdd 0.5
+vdvdd   dvdd 0 {vddd}
+vvref   vref_src 0 1.2
+rvref   vref_src vref 10
+
+* integrate state, 0.25 pF range
+vhigh   high 0 {vddd}
+xbuf_rst   rst   0    dvdd 0 sg13g2_buf_1
+xbuf_exa   exc_a 0    dvdd 0 sg13g2_buf_1
+xbuf_exb   exc_b high dvdd 0 sg13g2_buf_1
+xbuf_sel0  sel0  high dvdd 0 sg13g2_buf_1
+xbuf_sel1  sel1  0    dvdd 0 sg13g2_buf_1
+xbuf_sel2  sel2  0    dvdd 0 sg13g2_buf_1
+xbuf_cs    cs    0    dvdd 0 sg13g2_buf_1
+xbuf_cth   cth   0    dvdd 0 sg13g2_buf_1
+xbuf_cmp   cmp   0    dvdd 0 sg13g2_buf_1
+xbuf_fast  fast  0    dvdd 0 sg13g2_buf_1
+
+xcore avdd 0 dvdd vref cx_drv cr_drv sum vout
++ rst exc_a exc_b sel0 sel1 sel2 cs cth cmp fast hi lo havcap_core
+
+* sensor, leads and load
+rlead_cx  cx_drv cx_plate  30
+rlead_cr  cr_drv cr_plate  30
+rlead_sum sum    sum_plate 30
+ccx       cx_plate sum_plate {cref_val}
+ccref     cr_plate sum_plate {cref_val}
+cstray    sum_plate 0 {stray}
+cload     vout 0 5p
+
+* The bench resistor gives the integrator a DC operating point. Its noise
+* current, 4 fA/rtHz, is far below the amplifier's.
+rbench    vout sum 1g
+
+.control
+* ngspice would cut trtol to 1 for the logic model's A devices, which
+* triples the time points without changing a reading by 0.1 mV.
+set xtrtol=7
+op
+let offset = v(vout) - v(xcore.vcm)
+echo "op_vout_minus_vcm = $&offset" > noise_op.txt
+noise v(vout) vvref dec 50 1 1g
+setplot noise1
+set filetype=binary
+write noise.raw onoise_spectrum
+.endc
+.end

@@ -1,0 +1,75 @@
+* startup: bias start-up after a 10 us supply ramp, first reading, vref current
+* ============================================================================
+* startup.sp   Power-up from avdd at zero
+* ============================================================================
+.include $ROOT/benches/havcap_rig.inc
+
+.param tclk      = 312.5n
+.param tconv     = {32*tclk}
+.param t_ramp    = 10u
+.param t_dvdd    = 40u
+.param t_release = {192*tclk + 100n}
+.param cref_val  = 4p
+.param cx_val    = {cref_val + 0.5 * 1p / 1.2}
+.param stray     = 5p
+.param tstop     = {t_release + 2*tclk + 6*tconv}
+
+* supplies: avdd ramps first, dvdd stays absent until t_dvdd
+vavdd   avdd_src 0 pwl(0 0 {t_ramp} {vdd})
+ravdd   avdd_src avdd 0.5
+vdvdd   dvdd_src 0 pwl(0 0 {t_dvdd} 0 {t_dvdd+2u} {vddd})
+rdvdd   dvdd_src dvdd 0.5
+vvref   vref_src 0 pwl(0 0 1u 1.2)
+rvref   vref_src vref 10
+bclk    clk_src 0 v = {vddd} * 0.5 * (1 + tanh(6 * sin(6.283185307 * time / tclk)))
+rclk    clk_src clk 50
+vrst_n  rst_n 0 pwl(0 {vddd} 2n {vddd} 4n 0 {t_release} 0 {t_release+2n} {vddd})
+vfix    fix 0 {vddd}
+vfix0   fix_range0 0 {vddd}
+vfix1   fix_range1 0 0
+
+xrig avdd dvdd vref clk rst_n fix fix_range0 fix_range1
++ cx_plate cr_plate sum_plate vout sum smpr smps range0 range1 havcap_rig
+
+* sensor
+ccx       cx_plate sum_plate {cx_val}
+ccref     cr_plate sum_plate {cref_val}
+cstray    sum_plate 0 {stray}
+
+* bias currents
+* A second bias block and amplifier on the same avdd, with a probe in each
+* bias line, since the core's own bias lines have no probe.
+xbias_probe  ibn_bias ibp_bias avdd 0 bias
+vprobe_ibn   ibn_bias ibn_ota 0
+vprobe_ibp   ibp_bias ibp_ota 0
+xota_probe   vcm_probe out_probe out_probe 0 avdd ibn_ota ibp_ota avdd 0 ota
+xladder_probe vref t_hi_probe t_lo_probe vcm_probe 0 avdd avdd 0 ladder
+cout_probe   out_probe 0 5p
+
+* unit capacitor
+xunit_bank unit_sum unit_out avdd 0 0 avdd 0 avdd avdd 0 cf_bank
+vunit_sum  unit_sum 0 1.5
+vunit_out  unit_out 0 pwl(0 1.5 12u 1.5 13u 2.5)
+
+.csparam tstop = {tstop}
+.csparam t_dvdd = {t_dvdd}
+* A 1e15 ohm shunt on every node lets the operating point converge while the
+* logic model still holds every switch open (0.002 pA at 1.5 V).
+.option method=gear reltol=1e-3
+.control
+* ngspice would cut trtol to 1 for the logic model's A devices, which
+* triples the time points without changing a reading by 0.1 mV.
+set xtrtol=7
+set filetype=binary
+save v(vout) v(smpr) v(smps) v(range0) v(range1) i(vprobe_ibn) i(vprobe_ibp)
++ i(vvref) i(vunit_sum)
+tran 20n $&tstop uic
+meas tran unit_charge integ i(vunit_sum) from=11u to=15u
+meas tran vref_a avg i(vvref) from=20u to=$&t_dvdd
+let cu = abs(unit_charge)
+let vref_ua = -vref_a * 1e6
+echo "cu_farad = $&cu" > startup_values.txt
+echo "vref_ua_no_dvdd = $&vref_ua" >> startup_values.txt
+write startup.raw v(vout) v(smpr) v(smps) v(range0) v(range1) i(vprobe_ibn) i(vprobe_ibp)
+.endc
+.end

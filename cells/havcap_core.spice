@@ -1,0 +1,48 @@
+* ============================================================================
+* havcap_core.spice   Havcap readout top level
+* ============================================================================
+.subckt havcap_core avdd avss dvdd vref cx_drv cr_drv sum vout
++ rst exc_a exc_b sel0 sel1 sel2 cs cth cmp fast hi lo
+
+* logic controls to 3.3 V
+xup_rst   rst   rst_h   rst_hb   dvdd avdd avss level_up
+xup_exa   exc_a exa_h   exa_hb   dvdd avdd avss level_up
+xup_exb   exc_b exb_h   exb_hb   dvdd avdd avss level_up
+xup_sel0  sel0  s0_h    s0_hb    dvdd avdd avss level_up
+xup_sel1  sel1  s1_h    s1_hb    dvdd avdd avss level_up
+xup_sel2  sel2  s2_h    s2_hb    dvdd avdd avss level_up
+xup_cs    cs    cs_h    cs_hb    dvdd avdd avss level_up
+xup_cth   cth   cth_h   cth_hb   dvdd avdd avss level_up
+xup_cmp   cmp   cmp_h   cmp_hb   dvdd avdd avss level_up
+xup_fast  fast  fast_h  fast_hb  dvdd avdd avss level_up
+
+* excitation
+xexc_xa  vref   cx_drv exa_h exa_hb avdd avss tg_exc
+xexc_ra  cr_drv avss   exa_h exa_hb avdd avss tg_exc
+xexc_xb  cx_drv avss   exb_h exb_hb avdd avss tg_exc
+xexc_rb  vref   cr_drv exb_h exb_hb avdd avss tg_exc
+
+* integrator
+xbias    ibn ibp avdd avss bias
+xota     vcm sum vout rst_h rst_hb ibn ibp avdd avss ota
+xrst     sum vout vcm rst_h rst_hb avdd avss tg_rst
+xbank    sum vout s0_h s0_hb s1_h s1_hb s2_h s2_hb avdd avss cf_bank
+
+* references
+xladder  vref t_hi t_lo vcm fast_h fast_hb avdd avss ladder
+
+* range comparators
+xcmp_hi  vout t_hi cs_h cs_hb cth_h cth_hb cmp_h q_hi avdd avss comparator
+xcmp_lo  vout t_lo cs_h cs_hb cth_h cth_hb cmp_h q_lo avdd avss comparator
+xdn_hi   q_hi hi dvdd avss level_dn
+xdn_lo   q_lo lo dvdd avss level_dn
+
+* estimated wire loads
+* sum runs from its pad past the amplifier, reset switch and bank (about 300 um).
+xwire_sum   sum  avss cparasitic c=60f
+xwire_vout  vout avss cparasitic c=80f
+xwire_vcm   vcm  avss cparasitic c=40f
+xwire_thi   t_hi avss cparasitic c=30f
+xwire_tlo   t_lo avss cparasitic c=30f
+
+.ends havcap_core
