@@ -39,7 +39,9 @@ xbuf_fast  fast  l_fast  dvdd 0 sg13g2_buf_1
 xcore avdd 0 dvdd vref cx_drv cr_drv sum vout
 + rst exc_a exc_b sel0 sel1 sel2 cs cth cmp fast hi lo havcap_core
 
-* sensor leads and output load
+* pads, sensor leads and output load
+cpad_cx   cx_drv 0 1p
+cpad_cr   cr_drv 0 1p
 rlead_cx  cx_drv cx_plate  30
 rlead_cr  cr_drv cr_plate  30
 rlead_sum sum    sum_plate 30
@@ -50,20 +52,26 @@ cload     vout   0         5p
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock and reset
 * ----------------------------------------------------------------------------
-* Every supply rises from zero in 5 us, so a transient from uic starts from a
-* true power-up and needs no operating point with the switches undefined.
-* The clock edges are shaped by tanh rather than drawn as a pulse, which
-* would put four breakpoints in every clock period. The reset pulse starts
-* with an edge, since the logic model sees an asynchronous reset only on an
-* edge. Slot 0 of the first conversion starts two clock periods after
-* t_release.
+* The supplies rise from zero, dvdd first and avdd from 1 us to 3 us, so a
+* transient from uic starts with a true power-up and needs no operating point
+* while the logic model still holds every switch open. With both supplies
+* rising together, some mismatch samples stopped with a collapsed time step
+* while the shifters' latches resolved. The clock edges are shaped by tanh
+* rather than drawn as a pulse, which would put four breakpoints in every
+* clock period. The reset pulse starts with an edge, since the logic model
+* sees an asynchronous reset only on an edge. Slot 0 of the first conversion
+* starts two clock periods after t_release. Each supply and the reference
+* has its decoupling capacitor, and each drive pad 1 pF, as on a board.
 .subckt havcap_sources avdd dvdd vref clk rst_n params: tclk=312.5n t_release=20.1u
-vavdd   avdd_src 0 pwl(0 0 5u {vdd})
+vavdd   avdd_src 0 pwl(0 0 1u 0 3u {vdd})
 ravdd   avdd_src avdd 0.5
-vdvdd   dvdd_src 0 pwl(0 0 5u {vddd})
+cavdd   avdd 0 1n
+vdvdd   dvdd_src 0 pwl(0 0 1u {vddd})
 rdvdd   dvdd_src dvdd 0.5
+cdvdd   dvdd 0 1n
 vvref   vref_src 0 pwl(0 0 5u 1.2)
 rvref   vref_src vref 10
+cvref   vref 0 100p
 bclk    clk_src 0 v = {vddd} * 0.5 * (1 + tanh(6 * sin(6.283185307 * time / tclk)))
 rclk    clk_src clk 50
 vrst_n  rst_n 0 pwl(0 {vddd} 2n {vddd} 4n 0 {t_release} 0 {t_release+2n} {vddd})

@@ -25,13 +25,15 @@ vexb   exb_h   0 {(1-reset)*vdd}
 vexbb  exb_hb  0 {reset*vdd}
 
 * core blocks
+* The comparators track vout (cs high), because their threshold nodes have
+* no DC path with cs low. Ct then loads vout as well, which costs margin.
 xbias    ibn ibp avdd 0 bias
 xota     vcm sum amp rst_h rst_hb ibn ibp avdd 0 ota
-xrst     sum load vcm rst_h rst_hb avdd 0 tg_rst
+xrst     sum load vcm_div rst_h rst_hb avdd 0 tg_rst
 xbank    sum load s0_h s0_hb s1_h s1_hb s2_h s2_hb avdd 0 cf_bank
-xladder  vref t_hi t_lo vcm 0 avdd avdd 0 ladder
-xcmp_hi  load t_hi 0 avdd 0 avdd 0 q_hi avdd 0 comparator
-xcmp_lo  load t_lo 0 avdd 0 avdd 0 q_lo avdd 0 comparator
+xladder  vref t_hi t_lo vcm vcm_div 0 avdd avdd 0 ladder
+xcmp_hi  load t_hi avdd 0 0 avdd 0 q_hi avdd 0 comparator
+xcmp_lo  load t_lo avdd 0 0 avdd 0 q_lo avdd 0 comparator
 xexc_xa  vref   cx_drv exa_h exa_hb avdd 0 tg_exc
 xexc_ra  cr_drv 0      exa_h exa_hb avdd 0 tg_exc
 xexc_xb  cx_drv 0      exb_h exb_hb avdd 0 tg_exc
@@ -57,6 +59,11 @@ rbench    load sum {rbench}
 xreset_cref    loop_case cx=4p stray=5p reset=1 s0=1 s2=0
 xreset_cref3p  loop_case cx=7p stray=5p reset=1 s0=1 s2=0
 xrange4        loop_case cx=4p stray=0  reset=0 s0=0 s2=1 rbench=1g
+
+* At -40 C the floating nodes (the reset-mode plate in the amplifier, the
+* threshold plates) have no junction leakage left, so the operating point
+* needs a 1e15 ohm shunt on every node (1.5 fA at 1.5 V).
+.option rshunt=1e15
 
 .control
 * ngspice would cut trtol to 1 for the logic model's A devices, which

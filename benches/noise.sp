@@ -12,10 +12,12 @@
 vavdd   avdd_src 0 {vdd}
 ravdd   avdd_src avdd 0.5
 vdvdd   dvdd 0 {vddd}
-vvref   vref_src 0 1.2
+vvref   vref_src 0 dc 1.2 ac 1
 rvref   vref_src vref 10
 
 * integrate state, 0.25 pF range
+* The comparators track vout (cs high), because their threshold nodes have
+* no DC path with cs low.
 vhigh   high 0 {vddd}
 xbuf_rst   rst   0    dvdd 0 sg13g2_buf_1
 xbuf_exa   exc_a 0    dvdd 0 sg13g2_buf_1
@@ -23,7 +25,7 @@ xbuf_exb   exc_b high dvdd 0 sg13g2_buf_1
 xbuf_sel0  sel0  high dvdd 0 sg13g2_buf_1
 xbuf_sel1  sel1  0    dvdd 0 sg13g2_buf_1
 xbuf_sel2  sel2  0    dvdd 0 sg13g2_buf_1
-xbuf_cs    cs    0    dvdd 0 sg13g2_buf_1
+xbuf_cs    cs    high dvdd 0 sg13g2_buf_1
 xbuf_cth   cth   0    dvdd 0 sg13g2_buf_1
 xbuf_cmp   cmp   0    dvdd 0 sg13g2_buf_1
 xbuf_fast  fast  0    dvdd 0 sg13g2_buf_1
@@ -43,6 +45,11 @@ cload     vout 0 5p
 * The bench resistor gives the integrator a DC operating point. Its noise
 * current, 4 fA/rtHz, is far below the amplifier's.
 rbench    vout sum 1g
+
+* At -40 C the floating nodes (the reset-mode plate in the amplifier, the
+* threshold plates) have no junction leakage left, so the operating point
+* needs a 1e15 ohm shunt on every node (1.5 fA at 1.5 V).
+.option rshunt=1e15
 
 .control
 * ngspice would cut trtol to 1 for the logic model's A devices, which

@@ -26,12 +26,19 @@ xrig avdd dvdd vref clk rst_n fix fix_range0 fix_range1
 
 * sensor
 * Cx steps by 30 fF in slot 1 of each conversion, while the reset switch is
-* closed. The sensor is modelled by its charge Cx(t) v, because a current
-* Cx(t) dv/dt would not conserve charge across a step.
+* closed. Cx is Cref plus a step part whose charge, dCx(t) v in pC, drives a
+* 1 pF capacitor; its current is copied across the plates. A current
+* Cx(t) dv/dt would not conserve charge across a step, and ngspice's ddt()
+* in a behavioural source lost about a third of it here.
 .func steps(k) {k < 3 ? 0 : k <= 102 ? k - 2 : k <= 202 ? 202 - k : 0}
 .func stairs(u) {steps(floor(u) - 1) + (steps(floor(u)) - steps(floor(u) - 1)) * min(1, (u - floor(u)) * tconv / tedge)}
-bcx_value cx_value 0 v = {cref_val} + {cx_step} * stairs((time - t_first) / tconv + 1e-9)
-bcx       cx_plate sum_plate i = ddt(v(cx_value) * v(cx_plate, sum_plate))
+bcx_delta cx_delta 0 v = {cx_step*1e12} * stairs((time - t_first) / tconv + 1e-9)
+bcx_value cx_value 0 v = {cref_val} + 1e-12 * v(cx_delta)
+ccx_base  cx_plate sum_plate {cref_val}
+bcx_q     cx_charge 0 v = v(cx_delta) * v(cx_plate, sum_plate)
+ccx_q     cx_charge cx_sense 1p
+vcx_q     cx_sense 0 0
+fcx       cx_plate sum_plate vcx_q 1
 ccref     cr_plate sum_plate {cref_val}
 cstray    sum_plate 0 {stray}
 
@@ -39,7 +46,7 @@ cstray    sum_plate 0 {stray}
 * One more bank, with the 0.25 pF capacitor selected, gives Cu at this corner.
 xunit_bank unit_sum unit_out avdd 0 0 avdd 0 avdd avdd 0 cf_bank
 vunit_sum  unit_sum 0 pwl(0 0 5u 1.5)
-vunit_out  unit_out 0 pwl(0 0 5u 1.5 6u 1.5 7u 2.5)
+vunit_out  unit_out 0 pwl(0 0 5u 1.5 8u 1.5 9u 2.5)
 
 .csparam tstop = {tstop}
 .option method=gear reltol=1e-3
@@ -50,7 +57,7 @@ set xtrtol=7
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1) v(cx_value) i(vunit_sum)
 tran 50n $&tstop uic
-meas tran unit_charge integ i(vunit_sum) from=5.5u to=9u
+meas tran unit_charge integ i(vunit_sum) from=7.5u to=11u
 let cu = abs(unit_charge) / 1.0
 echo "cu_ff = $&cu"
 let cu_f = cu

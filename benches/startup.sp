@@ -17,10 +17,13 @@
 * supplies: avdd ramps first, dvdd stays absent until t_dvdd
 vavdd   avdd_src 0 pwl(0 0 {t_ramp} {vdd})
 ravdd   avdd_src avdd 0.5
-vdvdd   dvdd_src 0 pwl(0 0 {t_dvdd} 0 {t_dvdd+2u} {vddd})
+cavdd   avdd 0 1n
+vdvdd   dvdd_src 0 pwl(0 0 {t_dvdd} 0 {t_dvdd+0.2u} {vddd})
 rdvdd   dvdd_src dvdd 0.5
+cdvdd   dvdd 0 1n
 vvref   vref_src 0 pwl(0 0 1u 1.2)
 rvref   vref_src vref 10
+cvref   vref 0 100p
 bclk    clk_src 0 v = {vddd} * 0.5 * (1 + tanh(6 * sin(6.283185307 * time / tclk)))
 rclk    clk_src clk 50
 vrst_n  rst_n 0 pwl(0 {vddd} 2n {vddd} 4n 0 {t_release} 0 {t_release+2n} {vddd})
@@ -43,7 +46,7 @@ xbias_probe  ibn_bias ibp_bias avdd 0 bias
 vprobe_ibn   ibn_bias ibn_ota 0
 vprobe_ibp   ibp_bias ibp_ota 0
 xota_probe   vcm_probe out_probe out_probe 0 avdd ibn_ota ibp_ota avdd 0 ota
-xladder_probe vref t_hi_probe t_lo_probe vcm_probe 0 avdd avdd 0 ladder
+xladder_probe vref t_hi_probe t_lo_probe vcm_probe vcm_div_probe 0 avdd avdd 0 ladder
 cout_probe   out_probe 0 5p
 
 * unit capacitor

@@ -1,7 +1,6 @@
-*=======================================================================
-* bias.spice
-* Constant-gm current reference with start-up
-*=======================================================================
+* ============================================================================
+* bias.spice   Constant-gm current reference with start-up
+* ============================================================================
 .subckt bias ibn ibp avdd avss
 
 * constant-gm core

@@ -1,7 +1,6 @@
-*==============================================================================
-* cf_bank.spice
-* Ranged feedback capacitor bank, 21 units
-*==============================================================================
+* ============================================================================
+* cf_bank.spice   Ranged feedback capacitor bank, 21 units
+* ============================================================================
 .subckt cf_bank sum out s0 s0b s1 s1b s2 s2b avdd avss
 
 * unit capacitors

@@ -1,7 +1,6 @@
-**********************************************************************
-* comparator.spice
-* Threshold comparator, preamplified StrongARM with SR output
-**********************************************************************
+* ============================================================================
+* comparator.spice   Threshold comparator, preamplified StrongARM with SR output
+* ============================================================================
 
 .subckt comparator vin vtap cs csb cth cthb clk q avdd avss
 

@@ -25,11 +25,11 @@ xexc_rb  vref   cr_drv exb_h exb_hb avdd avss tg_exc
 * integrator
 xbias    ibn ibp avdd avss bias
 xota     vcm sum vout rst_h rst_hb ibn ibp avdd avss ota
-xrst     sum vout vcm rst_h rst_hb avdd avss tg_rst
+xrst     sum vout vcm_div rst_h rst_hb avdd avss tg_rst
 xbank    sum vout s0_h s0_hb s1_h s1_hb s2_h s2_hb avdd avss cf_bank
 
 * references
-xladder  vref t_hi t_lo vcm fast_h fast_hb avdd avss ladder
+xladder  vref t_hi t_lo vcm vcm_div fast_h fast_hb avdd avss ladder
 
 * range comparators
 xcmp_hi  vout t_hi cs_h cs_hb cth_h cth_hb cmp_h q_hi avdd avss comparator

@@ -1,28 +1,31 @@
-**********************************************************************
-* ladder.spice
-* Threshold taps on vref and filtered vcm
-**********************************************************************
+* ============================================================================
+* ladder.spice   Threshold taps on vref and filtered vcm
+* ============================================================================
 
-.subckt ladder vref t_hi t_lo vcm fast fastb avdd avss
+.subckt ladder vref t_hi t_lo vcm vcm_div fast fastb avdd avss
 
 * tap string
 * Tap factor (Ct + Cp)/Ct = 1.000, because the comparator matches Cp on its
 * vin side, so the taps are exactly 0.75 and 0.125 of vref.
-XRT1 vref n1   avss rppd w=1u   l=40u                                                            ; 10.3 kohm unit, 14.5 uA
-XRT2 n1   t_hi avss rppd w=1u   l=40u
-XRT3 t_hi n3   avss rppd w=1u   l=40u
-XRT4 n3   n4   avss rppd w=1u   l=40u
-XRT5 n4   n5   avss rppd w=1u   l=40u
-XRT6 n5   n6   avss rppd w=1u   l=40u
-XRT7 n6   t_lo avss rppd w=1u   l=40u
-XRT8 t_lo avss avss rppd w=1u   l=40u
+XRT1 vref n1   avss rppd w=1u   l=80u                                                            ; 20.6 kohm unit, 7.3 uA
+XRT2 n1   t_hi avss rppd w=1u   l=80u
+XRT3 t_hi n3   avss rppd w=1u   l=80u
+XRT4 n3   n4   avss rppd w=1u   l=80u
+XRT5 n4   n5   avss rppd w=1u   l=80u
+XRT6 n5   n6   avss rppd w=1u   l=80u
+XRT7 n6   t_lo avss rppd w=1u   l=80u
+XRT8 t_lo avss avss rppd w=1u   l=80u
 
 * vcm divider
-XRDT avdd vdiv avss rppd w=0.5u l=1191u                                                          ; 0.6 Mohm, 3 uA in all
-XRDB vdiv avss avss rppd w=0.5u l=975u                                                           ; 0.45 avdd
+* The reset switch clamps its midpoint here rather than on vcm, because the
+* midpoint takes about 50 fC when the switch opens. The 82 kohm source lets
+* under a tenth of it through the filter, where it would drift vcm during
+* integration.
+XRDT avdd vcm_div avss rppd w=0.5u l=349u                                                        ; 181 kohm, 10 uA in all
+XRDB vcm_div avss avss rppd w=0.5u l=285.6u                                                      ; 0.45 avdd
 
 * vcm filter
-XRF  vdiv vcm  avss rppd w=0.5u l=1772u                                                          ; 0.9 Mohm, R C2 1.44e-15
+XRF  vcm_div vcm  avss rppd w=0.5u l=1772u                                                          ; 0.9 Mohm, R C2 1.44e-15
 XCF1 vcm  avss cap_cmim w=57.7u l=57.7u                                                          ; 8 x 5 pF
 XCF2 vcm  avss cap_cmim w=57.7u l=57.7u
 XCF3 vcm  avss cap_cmim w=57.7u l=57.7u
@@ -33,8 +36,8 @@ XCF7 vcm  avss cap_cmim w=57.7u l=57.7u
 XCF8 vcm  avss cap_cmim w=57.7u l=57.7u
 
 * filter bypass
-XNBY vcm  fast  vdiv avss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; well below 0.27 Mohm
-XPBY vcm  fastb vdiv avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XNBY vcm  fast  vcm_div avss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; well below the 82 kohm source
+XPBY vcm  fastb vcm_div avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * fast divider
 * Bypassing the filter alone leaves a 11 us time constant, so a 20 kohm

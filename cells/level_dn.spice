@@ -1,7 +1,6 @@
-**********************************************************************
-* level_dn.spice
-* 3.3 V to 1.2 V comparator output shifter
-**********************************************************************
+* ============================================================================
+* level_dn.spice   3.3 V to 1.2 V comparator output shifter
+* ============================================================================
 
 .subckt level_dn in out dvdd avss
 

@@ -1,7 +1,6 @@
-**********************************************************************
-* level_up.spice
-* 1.2 V to 3.3 V shifter, low output without dvdd
-**********************************************************************
+* ============================================================================
+* level_up.spice   1.2 V to 3.3 V shifter, low output without dvdd
+* ============================================================================
 
 .subckt level_up in out outb dvdd avdd avss
 

@@ -1,7 +1,6 @@
-*==============================================================================
-* tg_exc.spice
-* Excitation transmission gate for the sensor plates
-*==============================================================================
+* ============================================================================
+* tg_exc.spice   Excitation transmission gate for the sensor plates
+* ============================================================================
 .subckt tg_exc a b en enb avdd avss
 
 * pass devices

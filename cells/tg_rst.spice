@@ -1,7 +1,6 @@
-*==============================================================================
-* tg_rst.spice
-* Integrator reset switch with a clamped midpoint
-*==============================================================================
+* ============================================================================
+* tg_rst.spice   Integrator reset switch with a clamped midpoint
+* ============================================================================
 .subckt tg_rst sum out vcm en enb avdd avss
 
 * sum side
@@ -16,6 +15,6 @@ XNO mid en  out avss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u
 XPO mid enb out avdd sg13_hv_pmos w=4u  l=0.4u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; little use at vcm, leaks into vcm when open
 
 * midpoint clamp
-XNC mid enb vcm avss sg13_hv_nmos w=2u  l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; 1.4 kohm, holds mid against leakage
+XNC mid enb vcm avss sg13_hv_nmos w=2u  l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; 1.4 kohm, to the unfiltered vcm, which absorbs the opening charge
 
 .ends tg_rst
