@@ -13,7 +13,7 @@
 .param cref_val  = 4p
 .param cx_step   = 30f
 .param stray     = 5p
-.param tstop     = {t_slot0 + 203*tconv + 11*tclk}
+.param tstop     = {t_slot0 + 203*tconv + 12*tclk}
 
 * supplies, clock and reset
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}

@@ -16,10 +16,13 @@ XP2  b    a    avdd avdd sg13_hv_pmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps
 * missing supply keeper
 * Without dvdd both pull-downs are off and the latch could keep out high.
 * The keeper raises a, so the latch falls to out low. It draws a few nA,
-* and only while in is high. XPD2 and XPK sit in wells of their own.
+* and only while in is high. XPD2 and XPK sit in wells of their own. The
+* edges of in reach k2 through the keeper's gate, and the two diodes would
+* rectify them until k2 stood above avdd, so XNKD lets k2 down again.
 XPD1 k1   k1   avdd avdd sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; two drops cut the current with in high
 XPD2 k2   k2   k1   k1   sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPK  a    in   k2   k2   sg13_hv_pmos w=0.3u l=40u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 39 nA at fast_hot, flips in 2 us cold
+XNKD k2   k2   avss avss sg13_hv_nmos w=0.3u l=20u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; returns the charge in's edges put on k2
 
 * output drivers
 XON  out  a    avss avss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  ; 200 fF in 5 ns

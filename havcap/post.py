@@ -121,10 +121,10 @@ def inl_figures(folder):
 def leak_figures(folder):
     data, time = transient(folder, "leak.raw")
     steps = step_times(time, vector(data, "cx_plate"))
-    if steps.size == 0 or steps[0] + 40e-6 > time[-1]:
-        raise SystemExit("leak: no integration step with 40 us after it")
+    if steps.size < 3 or steps[2] + 40e-6 > time[-1]:
+        raise SystemExit("leak: no third integration step with 40 us after it")
     vout = vector(data, "vout")
-    start, end = np.interp([steps[0] + 4e-6, steps[0] + 40e-6], time, vout)
+    start, end = np.interp([steps[2] + 4e-6, steps[2] + 40e-6], time, vout)
     print(f"droop_mv = {abs(end - start) * 1e3:.4f}")
 
 

@@ -1,0 +1,148 @@
+# Havcap
+
+Havcap is a switched-capacitor capacitance-to-voltage readout macro for IHP
+SG13G2 (sg13_hv devices, avdd 3.0 to 3.6 V, -40 to 125 C). It reads a
+capacitive membrane pressure sensor of about 4 pF in a gas mass-flow
+controller and converts once every 10 us:
+
+    Vout - Vreset = Vp (Cx - Cref) / Cf,    Vp = 1.2 V (vref)
+
+Cf is one of three cap_cmim feedback capacitors (0.25, 1 or 4 pF), chosen by
+two window comparators and a range state machine in SystemVerilog. Full scale
+is 1.0 V above the reset level, which is sampled after the reset switch opens,
+so reset kT/C, switch injection and amplifier offset cancel in the external
+ADC's difference of the smpr and smps samples.
+
+```
+                 vref ─┬──────────────────────────────┐
+                       │ tg_exc x4                    │ ladder (rppd)
+   cx_drv ◄────────────┤ (vref / avss)                ├─ vcm (0.45 avdd, filtered), vcm_div
+   cr_drv ◄────────────┘                              ├─ t_hi, t_lo (taps of vref)
+                                                      │
+   sum ──┬── cf_bank (0.25 / 1 / 4 pF) ──┬── vout ────┼──► comparator hi ─► level_dn ─► hi
+         ├── tg_rst (midpoint on vcm_div)┤            └──► comparator lo ─► level_dn ─► lo
+         └── ota (-) ; vcm at ota (+) ───┘
+                bias ─► ota                 level_up x10 ◄─ havcap_logic (1.2 V) ◄── clk, rst_n
+```
+
+## 1. Results
+
+The table below is the specification's, with each figure from the sign-off
+run named in its last column. Every figure is from the schematic (estimated
+wire loads, junction areas on every device); no block is drawn yet. Rows that
+are not met, or not built, are listed in signoff/pending and shown as such.
+
+Run: `signoff run signoff/havcap.toml` of 2026-12-23 at 00:26 UTC, on the
+schematic, before the last change to the ramp bench's stop time. "open" means
+the row is on the pending list.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical (ramp, wrong conversions) | 0 | not measured: stopped at 759 us, 0 wrong in the first 73 | | | open |
+| function (ramp, wrong conversions) | 0 | as above | not measured: stopped at 229 us | 0 wrong in 202 of 203 | open |
+| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.20 / 2.89 | 2.53 / 3.52 | 1.92 / 2.43 | met |
+| stray, 1 pF range | 0.25 % | 0.015 | not measured | 0.045 | open |
+| INL, 1 pF range | 0.1 % FS | 0.0019 | 0.0002 | 0.0154 | met |
+| leakage droop at 125 C | 5 mV | 0.99 | 0.63 | 1.63 | met |
+| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 4.96 (28 ran) | 3.91 (28 ran) | 6.08 (29 ran) | open |
+| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.158 / 0.214 | 0.145 / 0.197 | not measured / 0.236 | open |
+| power at typical | 2.5 mW | 1.243 | | | met |
+| stability, phase margin | 60 deg | 103.7 | not measured | 103.3 | open |
+| startup, bias within 5% after the ramp | 20 us | not measured | 0 | 0 | open |
+| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.019 | 0.015 | 0.027 | met |
+| model agreement, model INL | 0.2 / 0.05 % FS | model not built | | | open |
+| logic bench, reset test, flow slack and DRC | 0 | not built | | | open |
+
+The startup bench also prints the first reading within 1% of full scale,
+8.7 us after rst_n at slow_cold and fast_hot, and the vref current while dvdd
+is absent, 13.4 uA (slow_cold) and 15.8 uA (fast_hot), the ladder's own
+current. The figures that were not measured stopped in ngspice with a
+collapsed time step or a failed operating point; doc/design_notes.rst
+records the causes found so far.
+
+## 2. Ports
+
+The macro's top level is havcap_core (cells/havcap_core.spice). Its logic-side
+controls come from havcap_logic (rtl/), through a kit buffer each.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| avdd, avss | supply | 3.0 to 3.6 V analog supply and ground |
+| dvdd | supply | 1.08 to 1.32 V logic supply of the shifters |
+| vref | in | 1.2 V excitation reference (Vp) |
+| cx_drv, cr_drv | out | drive plates of Cx and Cref |
+| sum | inout | shared sensor plate, summing node |
+| vout | out | integrator output, 5 pF load |
+| rst, exc_a, exc_b, sel0..2, cs, cth, cmp, fast | in | 1.2 V controls from havcap_logic |
+| hi, lo | out | comparator decisions at 1.2 V: hi above 90%, lo above 15% of full scale |
+
+havcap_logic has the ports below.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | 3.2 MHz master clock (32 slots of 312.5 ns a conversion) |
+| rst_n | in | asynchronous reset; the 4 pF range follows it |
+| hi, lo | in | comparator decisions, sampled twice |
+| fix, fix_range[1:0] | in | hold the range given (0: 0.25 pF, 1: 1 pF, 2 and 3: 4 pF) |
+| rst, exc_a, exc_b, sel[2:0], cs, cth, cmp, fast | out | switch and comparator controls |
+| smpr, smps | out | ADC strobes; the ADC samples vout on their falling edges |
+| range[1:0] | out | range of the conversion in progress |
+
+## 3. Conversion timing
+
+The slot table below is what havcap_seq drives. exc_a stays on through slot 11,
+so the smpr edge at the end of slot 10 is a slot away from any switch edge.
+
+| Slots | Action |
+|---|---|
+| 0 to 3 | reset (rst, exc_a on), new range applied at slot 0 |
+| 4 to 10 | reset level: rst off, cs on, smpr high in slot 10 |
+| 11 | exc_a still on |
+| 12 | break, both excitation phases off |
+| 13 to 25 | integrate (exc_b on), smps high in slot 25, 4.06 us after the step |
+| 26 to 27 | compare: cth on, cmp high in slot 27 |
+| 28 | decisions registered |
+| 29 to 31 | restore: rst on, exc_b off at 29, exc_a on at 30 |
+
+After rst_n rises, one whole slot passes in the reset state before slot 0, so
+exc_a never turns on within a slot of an asynchronous reset. fast is high from
+rst_n low until that slot, bypassing the vcm filter resistor.
+
+## 4. Building and testing
+
+Two commands do all the set-up on a fresh machine with the tools below:
+
+    make demo    # builds the logic, runs the ramp at typical, plots reading and range
+    make test    # pytest, then signoff run on every configuration in signoff/
+
+`make demo` writes build/demo/ramp_tt.png. `make test` runs the measurement
+tests and then `signoff run signoff/havcap.toml`, which simulates every bench
+at the three locked corners (and 30 mismatch samples a corner for the offset
+row) and judges each figure against the specification.
+
+The project needs these tools on the machine: ngspice 45 with its XSPICE
+d_cosim and the vlnggen script, Verilator, the IHP SG13G2 kit under
+$PDK_ROOT, Python 3 (numpy, scipy, matplotlib, pytest from requirements.txt)
+and signoff. signoff is the project's sign-off tool and is not part of this
+repository. The last line of a signoff run is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list (signoff/pending), which CI prints.
+
+## 5. Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and havcap_core |
+| rtl/ | havcap_seq, havcap_range, havcap_logic and the d_cosim wrapper havcap_cosim |
+| benches/ | ngspice testbenches, one a sign-off bench, and the shared rig |
+| havcap/ | measurement code run after the benches (readings, settling, noise) |
+| tests/ | pytest tests of the measurement code |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes |
+
+The technique follows a journal paper on a switched-capacitor readout for an
+ultrasensitive capacitive microflowmeter (its title is not part of the copy
+held): the charge-integrator readout of its section "Transducer and circuit
+operation", the source-follower-isolated Miller capacitor of its Fig. 6, and
+the autoranged three-capacitor feedback bank of its section "Full-scale
+range".
