@@ -35,6 +35,7 @@ def ramp_plot(table_path, image_path, title):
     bottom.step([delta[n] for n in falling], [feedback[n] for n in falling], where="post", label="Cx falling")
     bottom.set_yscale("log")
     bottom.set_yticks([0.25, 1, 4], ["0.25", "1", "4"])
+    bottom.set_yticks([], minor=True)
     bottom.set_ylabel("Cf (pF)")
     bottom.set_xlabel("Cx - Cref (pF)")
     for axis in (top, bottom):

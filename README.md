@@ -32,14 +32,14 @@ run named in its last column. Every figure is from the schematic (estimated
 wire loads, junction areas on every device); no block is drawn yet. Rows that
 are not met, or not built, are listed in signoff/pending and shown as such.
 
-Run: `signoff run signoff/havcap.toml` of 2026-12-23 at 00:26 UTC, on the
-schematic, before the last change to the ramp bench's stop time. "open" means
-the row is on the pending list.
+Run: `make test` (`signoff run signoff/havcap.toml`) on a clean clone,
+2026-12-23 at 00:48 UTC, on the schematic. "open" means the row is on the
+pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | function_typical (ramp, wrong conversions) | 0 | not measured: stopped at 759 us, 0 wrong in the first 73 | | | open |
-| function (ramp, wrong conversions) | 0 | as above | not measured: stopped at 229 us | 0 wrong in 202 of 203 | open |
+| function (ramp, wrong conversions) | 0 | as above | not measured: stopped at 229 us | 0 of 203 | open |
 | settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.20 / 2.89 | 2.53 / 3.52 | 1.92 / 2.43 | met |
 | stray, 1 pF range | 0.25 % | 0.015 | not measured | 0.045 | open |
 | INL, 1 pF range | 0.1 % FS | 0.0019 | 0.0002 | 0.0154 | met |
@@ -59,6 +59,13 @@ is absent, 13.4 uA (slow_cold) and 15.8 uA (fast_hot), the ladder's own
 current. The figures that were not measured stopped in ngspice with a
 collapsed time step or a failed operating point; doc/design_notes.rst
 records the causes found so far.
+
+The curve below is the ramp at fast_hot from the same run: the reading of
+each conversion and the feedback capacitor against Cx - Cref, rising and
+falling (doc/ramp_fast_hot.png, made by `python3 -m havcap.plots` from the
+run's ramp_readings.csv).
+
+![Ramp at fast_hot](doc/ramp_fast_hot.png)
 
 ## 2. Ports
 
