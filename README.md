@@ -27,8 +27,8 @@ ADC's difference of the smpr and smps samples.
 
 ## 1. Results
 
-The table below is the specification's, with each figure from the sign-off
-run named in its last column. Every figure is from the schematic (estimated
+The table below holds the specification's rows, with the figures of the sign-off
+run named under it. Every figure is from the schematic (estimated
 wire loads, junction areas on every device); no block is drawn yet. Rows that
 are not met, or not built, are listed in signoff/pending and shown as such.
 
