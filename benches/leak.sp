@@ -29,9 +29,6 @@ cstray    sum_plate 0 {stray}
 .csparam tstop = {tstop}
 .option method=gear reltol=1e-3
 .control
-* ngspice would cut trtol to 1 for the logic model's A devices, which
-* triples the time points without changing a reading by 0.1 mV.
-set xtrtol=7
 set filetype=binary
 save v(vout) v(cx_plate)
 tran 20n $&tstop uic

@@ -66,9 +66,6 @@ xrange4        loop_case cx=4p stray=0  reset=0 s0=0 s2=1 rbench=1g
 .option rshunt=1e15
 
 .control
-* ngspice would cut trtol to 1 for the logic model's A devices, which
-* triples the time points without changing a reading by 0.1 mV.
-set xtrtol=7
 op
 let offset = v(xrange4.load) - v(xrange4.vcm)
 echo "op_vout_minus_vcm = $&offset" > loop_op.txt

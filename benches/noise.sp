@@ -52,9 +52,6 @@ rbench    vout sum 1g
 .option rshunt=1e15
 
 .control
-* ngspice would cut trtol to 1 for the logic model's A devices, which
-* triples the time points without changing a reading by 0.1 mV.
-set xtrtol=7
 op
 let offset = v(vout) - v(xcore.vcm)
 echo "op_vout_minus_vcm = $&offset" > noise_op.txt

@@ -31,9 +31,6 @@ cstray    sum_plate 0 {stray}
 .csparam t_to = {t_to}
 .option method=gear reltol=1e-3
 .control
-* ngspice would cut trtol to 1 for the logic model's A devices, which
-* triples the time points without changing a reading by 0.1 mV.
-set xtrtol=7
 save v(xsources.avdd_src) v(xsources.dvdd_src) v(xsources.vref_src)
 + i(v.xsources.vavdd) i(v.xsources.vdvdd) i(v.xsources.vvref)
 tran 5n $&t_to uic

@@ -51,9 +51,6 @@ vunit_out  unit_out 0 pwl(0 0 5u 1.5 8u 1.5 9u 2.5)
 .csparam tstop = {tstop}
 .option method=gear reltol=1e-3
 .control
-* ngspice would cut trtol to 1 for the logic model's A devices, which
-* triples the time points without changing a reading by 0.1 mV.
-set xtrtol=7
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1) v(cx_value) i(vunit_sum)
 tran 50n $&tstop uic

@@ -60,9 +60,6 @@ vunit_out  unit_out 0 pwl(0 1.5 12u 1.5 13u 2.5)
 * logic model still holds every switch open (0.002 pA at 1.5 V).
 .option method=gear reltol=1e-3
 .control
-* ngspice would cut trtol to 1 for the logic model's A devices, which
-* triples the time points without changing a reading by 0.1 mV.
-set xtrtol=7
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1) i(vprobe_ibn) i(vprobe_ibp)
 + i(vvref) i(vunit_sum)

@@ -10,8 +10,9 @@ Design review
 
 The plan was reviewed twice before design work. The first review worked
 concrete cases through the plan at the worst corners, and the second reread the
-plan and the bench definitions. The table below lists every finding that held,
-its failing case, its severity, the fix and the test or run that covers it.
+plan and the bench definitions. Finding 12 comes from a later review of the
+first built circuit. The table below lists every finding that held, its
+failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,13 @@ its failing case, its severity, the fix and the test or run that covers it.
      - exc_a stays on through slot 11, slot 12 is the break and integration
        starts in slot 13. smps still falls 4.06 us after the step.
      - settle bench (strobe_hold_mv, a row of the project's own).
+   * - 12
+     - Long transients stopped in ngspice with a collapsed time step: the ramp
+       at tt at 759 us and at slow_cold at 229 us, both at the comparator
+       decision. A trial step that spans a shifter or latch flip sends Newton
+       to NaN in the kit's OSDI models, and every retry starts from NaN.
+     - Serious
+     - trtol stays at the 1 that ngspice sets for XSPICE devices, on every
+       bench (design note 13).
+     - ramp bench at tt, slow_cold and fast_hot (function_typical, function),
+       and every transient bench at every corner in the sign-off run.
