@@ -32,40 +32,44 @@ run named under it. Every figure is from the schematic (estimated
 wire loads, junction areas on every device); no block is drawn yet. Rows that
 are not met, or not built, are listed in signoff/pending and shown as such.
 
-Run: `make test` (`signoff run signoff/havcap.toml`) on a clean clone,
-2026-12-23 at 00:48 UTC, on the schematic. "open" means the row is on the
-pending list.
+Run: `.ci/run` (`make test`, then `signoff run signoff/havcap.toml`) on a clean
+clone with an empty HOME, 2026-12-23 at 07:24 UTC, on the schematic. It took
+43 minutes on 8 cores, most of it the ramp at each corner. "open" means the
+row is on the pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical (ramp, wrong conversions) | 0 | not measured: stopped at 759 us, 0 wrong in the first 73 | | | open |
-| function (ramp, wrong conversions) | 0 | as above | not measured: stopped at 229 us | 0 of 203 | open |
-| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.20 / 2.89 | 2.53 / 3.52 | 1.92 / 2.43 | met |
-| stray, 1 pF range | 0.25 % | 0.015 | not measured | 0.045 | open |
-| INL, 1 pF range | 0.1 % FS | 0.0019 | 0.0002 | 0.0154 | met |
-| leakage droop at 125 C | 5 mV | 0.99 | 0.63 | 1.63 | met |
-| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 4.96 (28 ran) | 3.91 (28 ran) | 6.08 (29 ran) | open |
+| function_typical (ramp, wrong conversions) | 0 | 0 of 203 | | | met |
+| function (ramp, wrong conversions) | 0 | 0 of 203 | 0 of 203 | 0 of 203 | met |
+| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.20 / 2.88 | 2.54 / 3.53 | 1.93 / 2.42 | met |
+| stray, 1 pF range | 0.25 % | 0.017 | 0.008 | 0.042 | met |
+| INL, 1 pF range | 0.1 % FS | 0.0026 | 0.0003 | 0.0145 | met |
+| leakage droop at 125 C | 5 mV | 1.00 | 0.63 | 1.65 | met |
+| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 4.98 | 3.88 | 6.25 | met |
 | noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.158 / 0.214 | 0.145 / 0.197 | not measured / 0.236 | open |
 | power at typical | 2.5 mW | 1.243 | | | met |
-| stability, phase margin | 60 deg | 103.7 | not measured | 103.3 | open |
-| startup, bias within 5% after the ramp | 20 us | not measured | 0 | 0 | open |
-| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.019 | 0.015 | 0.027 | met |
+| stability, phase margin as printed | 60 deg | 103.7 | not measured | 103.3 | open |
+| startup, bias within 5% after the ramp | 20 us | 0 | 0 | 0 | met |
+| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.016 | 0.013 | 0.019 | met |
 | model agreement, model INL | 0.2 / 0.05 % FS | model not built | | | open |
 | logic bench, reset test, flow slack and DRC | 0 | not built | | | open |
 
-The startup bench also prints the first reading within 1% of full scale,
-8.7 us after rst_n at slow_cold and fast_hot, and the vref current while dvdd
-is absent, 13.4 uA (slow_cold) and 15.8 uA (fast_hot), the ladder's own
-current. The figures that were not measured stopped in ngspice with a
-collapsed time step or a failed operating point; doc/design_notes.rst
-records the causes found so far.
+Every judged conversion of the ramp reads within 3.4 mV of its ideal value
+(1% of full scale is 10 mV). The startup bench also prints the first reading
+within 1% of full scale, 8.7 us after rst_n at every corner, and the vref
+current while dvdd is absent, 14.5 uA (tt), 13.4 uA (slow_cold) and 15.8 uA
+(fast_hot), the ladder's own current. The noise point at fast_hot and -40 C
+and the loop bench at slow_cold lose their operating point. The printed phase
+margins are known to be too high, because the loop bench's current-injection
+ratio carries a wrong sign, so the stability row stays open even where it
+prints a figure. doc/design_notes.rst records each failure met and its fix.
 
-The curve below is the ramp at fast_hot from the same run: the reading of
-each conversion and the feedback capacitor against Cx - Cref, rising and
-falling (doc/ramp_fast_hot.png, made by `python3 -m havcap.plots` from the
-run's ramp_readings.csv).
+The curve below is the ramp at tt from the same run: the reading of each
+conversion and the feedback capacitor against Cx - Cref, rising and falling
+(doc/ramp_tt.png, made by `python3 -m havcap.plots` from the run's
+ramp_readings.csv).
 
-![Ramp at fast_hot](doc/ramp_fast_hot.png)
+![Ramp at tt](doc/ramp_tt.png)
 
 ## 2. Ports
 
@@ -88,7 +92,7 @@ havcap_logic has the ports below.
 | Port | Direction | Meaning |
 |---|---|---|
 | clk | in | 3.2 MHz master clock (32 slots of 312.5 ns a conversion) |
-| rst_n | in | asynchronous reset; the 4 pF range follows it |
+| rst_n | in | asynchronous reset; the range is 4 pF while it is low (the first conversion after it still runs on 1 pF, an open fault) |
 | hi, lo | in | comparator decisions, sampled twice |
 | fix, fix_range[1:0] | in | hold the range given (0: 0.25 pF, 1: 1 pF, 2 and 3: 4 pF) |
 | rst, exc_a, exc_b, sel[2:0], cs, cth, cmp, fast | out | switch and comparator controls |
@@ -122,7 +126,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make demo    # builds the logic, runs the ramp at typical, plots reading and range
     make test    # pytest, then signoff run on every configuration in signoff/
 
-`make demo` writes build/demo/ramp_tt.png. `make test` runs the measurement
+`make demo` writes build/demo/ramp_tt.png and takes about 45 minutes, because
+the ramp keeps the solver's trtol at 1 (doc/design_notes.rst, note 13). `make test` runs the measurement
 tests and then `signoff run signoff/havcap.toml`, which simulates every bench
 at the three locked corners (and 30 mismatch samples a corner for the offset
 row) and judges each figure against the specification.
