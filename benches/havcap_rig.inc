@@ -3,6 +3,9 @@
 * ============================================================================
 * Sensor plates and the clock come from the bench. The logic runs in d_cosim,
 * and every control reaches the core through a kit buffer on dvdd.
+* Benches leave trtol at the 1 that ngspice sets for the XSPICE devices. A
+* looser one lets a step span a shifter or latch flip, where the kit's OSDI
+* models can run Newton to NaN and the run stops.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/havcap_core.spice
 
