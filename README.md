@@ -127,8 +127,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make test    # pytest, then signoff run on every configuration in signoff/
 
 `make demo` writes build/demo/ramp_tt.png and takes about 45 minutes, because
-the ramp keeps the solver's trtol at 1 (doc/design_notes.rst, note 13). `make test` runs the measurement
-tests and then `signoff run signoff/havcap.toml`, which simulates every bench
+the ramp keeps the solver's trtol at 1 (doc/design_notes.rst, note 13).
+`make test` runs the measurement tests and then
+`signoff run signoff/havcap.toml`, which simulates every bench
 at the three locked corners (and 30 mismatch samples a corner for the offset
 row) and judges each figure against the specification.
 
