@@ -8,9 +8,9 @@ SIGNOFF ?= signoff
 RTL      = rtl/havcap_seq.sv rtl/havcap_range.sv rtl/havcap_logic.sv rtl/havcap_cosim.sv
 LOGIC_SO = build/logic/havcap_cosim.so
 
-.PHONY: all logic demo test pytest signoff clean
+.PHONY: all logic layout layout-plots demo test pytest signoff clean crossings solver-reference
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------------
 # Range logic for d_cosim
@@ -26,6 +26,27 @@ $(LOGIC_SO): $(RTL)
 
 logic: $(LOGIC_SO)
 
+# ----------------------------------------------------------------------------
+# Drawn blocks
+# ----------------------------------------------------------------------------
+# Each script places the kit's device generators and draws its own wires.
+MAGIC   ?= magic
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN    = ota tg_rst cf_bank
+LAYOUTS  = $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	test -f $@ || (cat build/layout/$*.log; exit 1)
+
+layout: $(LAYOUTS)
+
+# The layout pictures in doc/ are committed; this target remakes them.
+layout-plots: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON) -m havcap.layout_png build/layout/$$cell.gds doc/$${cell}_layout.png 900 || exit 1; done
+
 clean:
 	rm -rf build
 
@@ -37,7 +58,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -49,7 +70,32 @@ test: logic pytest signoff
 # ----------------------------------------------------------------------------
 DEMO_RUN = build/signoff/havcap.sim.ramp/spec/ramp/tt
 
-demo: logic
+demo: logic layout
 	$(SIGNOFF) sim signoff/havcap.toml ramp --corner tt
 	$(PYTHON) -m havcap.plots ramp $(DEMO_RUN)/ramp_readings.csv build/demo/ramp_tt.png
 	@echo "plot: build/demo/ramp_tt.png"
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench at the crossings of the supply, temperature and
+# passive corners, and the solver reference at tt. Results go to
+# doc/crossings.rst and the design notes by hand of the run's output.
+SWEEPS    = signoff/sweeps/havcap.toml
+BLOCK_BENCHES = ota:ota_gain tg_rst:tg_rst_ron cf_bank:cf_bank_coupling
+CROSSINGS = slow_hot_low fast_cold_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES = settle leak noise loop startup reference
+JOBS     ?= 4
+
+crossings: logic layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$(SIGNOFF) sim $(SWEEPS) $$bench --corner $$corner -j 1 --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1"; \
+	done; for pair in $(BLOCK_BENCHES); do cell=$${pair%%:*}; bench=$${pair#*:}; \
+	  echo "$(SIGNOFF) sim signoff/sweeps/$$cell.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1"; \
+	done; done | xargs -P $(JOBS) -I{} sh -c '{}'; \
+	status=0; for log in build/crossings/*.log; do echo "== $$log"; tail -n 4 $$log; \
+	  grep -q "not met\|missed\|not measured\|exited with" $$log && status=1; done; exit $$status
+
+solver-reference: logic layout
+	$(SIGNOFF) sim $(SWEEPS) reference --corner tt -j 1 --out build/reference

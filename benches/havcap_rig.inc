@@ -59,12 +59,16 @@ cload     vout   0         5p
 * transient from uic starts with a true power-up and needs no operating point
 * while the logic model still holds every switch open. With both supplies
 * rising together, some mismatch samples stopped with a collapsed time step
-* while the shifters' latches resolved. The clock edges are shaped by tanh
-* rather than drawn as a pulse, which would put four breakpoints in every
-* clock period. The reset pulse starts with an edge, since the logic model
-* sees an asynchronous reset only on an edge. Slot 0 of the first conversion
-* starts two clock periods after t_release. Each supply and the reference
-* has its decoupling capacitor, and each drive pad 1 pF, as on a board.
+* while the shifters' latches resolved. The clock is a sine, as from a
+* crystal oscillator, into a 2 pF pad. Without the pad the time-step control
+* never sees a clock edge and the logic saw edges up to 54 ns late. A pulse
+* would put four breakpoints in every period, and a tanh-shaped edge into
+* the pad cost 1.7 times the CPU time of the sine (design note 17). The logic
+* sees each rising edge 31 ns after the sine's zero crossing, within 0.7 ns.
+* The reset pulse starts with an edge, since the logic model sees an
+* asynchronous reset only on an edge. Slot 0 of the first conversion starts
+* two clock periods after t_release. Each supply and the reference has its
+* decoupling capacitor, and each drive pad 1 pF, as on a board.
 .subckt havcap_sources avdd dvdd vref clk rst_n params: tclk=312.5n t_release=20.1u
 vavdd   avdd_src 0 pwl(0 0 1u 0 3u {vdd})
 ravdd   avdd_src avdd 0.5
@@ -75,7 +79,8 @@ cdvdd   dvdd 0 1n
 vvref   vref_src 0 pwl(0 0 5u 1.2)
 rvref   vref_src vref 10
 cvref   vref 0 100p
-bclk    clk_src 0 v = {vddd} * 0.5 * (1 + tanh(6 * sin(6.283185307 * time / tclk)))
+bclk    clk_src 0 v = {vddd} * 0.5 * (1 + sin(6.283185307 * time / tclk))
 rclk    clk_src clk 50
+cclk    clk 0 2p
 vrst_n  rst_n 0 pwl(0 {vddd} 2n {vddd} 4n 0 {t_release} 0 {t_release+2n} {vddd})
 .ends havcap_sources

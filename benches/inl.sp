@@ -3,6 +3,7 @@
 * inl.sp   Nine Cx steps across full scale, 1 pF range
 * ============================================================================
 .include $ROOT/benches/havcap_rig.inc
+.include $ROOT/benches/sensor.inc
 
 .param tclk      = 312.5n
 .param tconv     = {32*tclk}
@@ -28,15 +29,8 @@ xrig avdd dvdd vref clk rst_n fix fix_range0 fix_range1
 * to Cref + 0.833 pF in eight equal steps, each taken while reset is closed.
 .func steps(k) {k < 3 ? 0 : k <= 11 ? k - 3 : 8}
 .func stairs(u) {steps(floor(u) - 1) + (steps(floor(u)) - steps(floor(u) - 1)) * min(1, (u - floor(u)) * tconv / tedge)}
-bcx_delta cx_delta 0 v = {cx_step*1e12} * stairs((time - t_first) / tconv + 1e-9)
-bcx_value cx_value 0 v = {cref_val} + 1e-12 * v(cx_delta)
-ccx_base  cx_plate sum_plate {cref_val}
-bcx_q     cx_charge 0 v = v(cx_delta) * v(cx_plate, sum_plate)
-ccx_q     cx_charge cx_sense 1p
-vcx_q     cx_sense 0 0
-fcx       cx_plate sum_plate vcx_q 1
-ccref     cr_plate sum_plate {cref_val}
-cstray    sum_plate 0 {stray}
+bcx_count cx_count 0 v = stairs((time - t_first) / tconv + 1e-9)
+xsensor   cx_plate cr_plate sum_plate cx_count cx_value sensor cref={cref_val} cx_step={cx_step} stray={stray}
 
 .csparam tstop = {tstop}
 .option method=gear reltol=1e-3

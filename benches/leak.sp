@@ -4,14 +4,13 @@
 * ============================================================================
 .include $ROOT/benches/havcap_rig.inc
 
-* Slots of 3.125 us give 50 us of integration from slot 13. The third
-* conversion is read, because vcm settles for some 200 us after the filter
-* bypass opens at the end of reset.
+* Slots of 3.125 us give 50 us of integration from slot 13. The first
+* conversion after reset is read.
 .param tclk      = 3.125u
 .param t_release = {16*tclk + 100n}
 .param cref_val  = 4p
 .param stray     = 5p
-.param tstop     = {(18 + 2*32 + 13)*tclk + 45u}
+.param tstop     = {(18 + 13)*tclk + 45u}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

@@ -6,7 +6,7 @@
 * amplifier output (amp) and everything it drives (load) with a series
 * voltage source and a shunt current source, for Tian's double injection.
 
-.subckt loop_case params: cx=4p stray=5p reset=1 s0=1 s2=0 rbench=1e15
+.subckt loop_case params: cx=4p stray=5p reset=1 s0=1 s2=0 rbench=1e15 lbench=1e12
 vavdd  avdd 0 {vdd}
 vvref  vref 0 1.2
 
@@ -46,6 +46,8 @@ vbreak load amp dc 0 ac 0
 ibreak 0 load dc 0 ac 0
 
 * sensor, leads, load and bench resistor
+* The inductor holds sum to vout at DC, where gmin stepping can overpower the
+* resistor alone, and is open above 1 Hz.
 rlead_cx  cx_drv cx_plate  30
 rlead_cr  cr_drv cr_plate  30
 rlead_sum sum    sum_plate 30
@@ -54,6 +56,7 @@ ccref     cr_plate sum_plate 4p
 cstray    sum_plate 0 {stray}
 cload     load 0 5p
 rbench    load sum {rbench}
+lbench    load sum {lbench}
 .ends loop_case
 
 xreset_cref    loop_case cx=4p stray=5p reset=1 s0=1 s2=0
@@ -90,39 +93,23 @@ ac dec 40 100 1g
 let ix1 = i(v.xreset_cref.vbreak)
 let ix2 = i(v.xreset_cref3p.vbreak)
 let ix3 = i(v.xrange4.vbreak)
-let ti1 = -ix1 / (1 - ix1)
-let ti2 = -ix2 / (1 - ix2)
-let ti3 = -ix3 / (1 - ix3)
-let t1 = (ac1.tv1 * ti1 - 1) / (ac1.tv1 + ti1 + 2)
-let t2 = (ac1.tv2 * ti2 - 1) / (ac1.tv2 + ti2 + 2)
-let t3 = (ac1.tv3 * ti3 - 1) / (ac1.tv3 + ti3 + 2)
 
-* margins
-let mag1 = mag(t1)
-let mag2 = mag(t2)
-let mag3 = mag(t3)
-let phase1 = cph(t1) * 180 / pi
-let phase2 = cph(t2) * 180 / pi
-let phase3 = cph(t3) * 180 / pi
-meas ac f1 when mag1=1 fall=last
-meas ac f2 when mag2=1 fall=last
-meas ac f3 when mag3=1 fall=last
-meas ac p1 find phase1 at=f1
-meas ac p2 find phase2 at=f2
-meas ac p3 find phase3 at=f3
-meas ac dc1 find mag1 at=1k
-meas ac dc3 find mag3 at=1k
-let pm1 = 180 + p1
-let pm2 = 180 + p2
-let pm3 = 180 + p3
-let f1_mhz = f1 / 1e6
-let f2_mhz = f2 / 1e6
-let f3_mhz = f3 / 1e6
-echo "pm_reset_cref_deg = $&pm1" > loop_margins.txt
-echo "pm_reset_cref3p_deg = $&pm2" >> loop_margins.txt
-echo "pm_range4_deg = $&pm3" >> loop_margins.txt
-echo "crossover_reset_cref_mhz = $&f1_mhz" >> loop_margins.txt
-echo "crossover_reset_cref3p_mhz = $&f2_mhz" >> loop_margins.txt
-echo "crossover_range4_mhz = $&f3_mhz" >> loop_margins.txt
+* injection results, combined in the post-processing
+let tv1_re = real(ac1.tv1)
+let tv1_im = imag(ac1.tv1)
+let tv2_re = real(ac1.tv2)
+let tv2_im = imag(ac1.tv2)
+let tv3_re = real(ac1.tv3)
+let tv3_im = imag(ac1.tv3)
+let ix1_re = real(ix1)
+let ix1_im = imag(ix1)
+let ix2_re = real(ix2)
+let ix2_im = imag(ix2)
+let ix3_re = real(ix3)
+let ix3_im = imag(ix3)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata loop_ac.txt tv1_re tv1_im ix1_re ix1_im tv2_re tv2_im ix2_re ix2_im tv3_re tv3_im ix3_re ix3_im
 .endc
 .end

@@ -43,8 +43,18 @@ cstray    sum_plate 0 {stray}
 cload     vout 0 5p
 
 * The bench resistor gives the integrator a DC operating point. Its noise
-* current, 4 fA/rtHz, is far below the amplifier's.
+* current, 4 fA/rtHz, is far below the amplifier's. The noiseless inductor
+* beside it holds sum to vout where gmin stepping overpowers the resistor
+* alone, and is open above 1 Hz.
 rbench    vout sum 1g
+lbench    vout sum 1e12
+
+* unit capacitor
+* One more bank, with the 0.25 pF capacitor selected, gives Cu at this corner
+* from the AC current into its sum side.
+xunit_bank unit_sum unit_out avdd 0 0 avdd 0 avdd avdd 0 cf_bank
+vunit_sum  unit_sum 0 1.5
+vunit_out  unit_out 0 dc 2.0 ac 0
 
 * At -40 C the floating nodes (the reset-mode plate in the amplifier, the
 * threshold plates) have no junction leakage left, so the operating point
@@ -55,6 +65,11 @@ rbench    vout sum 1g
 op
 let offset = v(vout) - v(xcore.vcm)
 echo "op_vout_minus_vcm = $&offset" > noise_op.txt
+alter @vunit_out[acmag] = 1
+ac lin 1 100k 100k
+let cu_f = mag(i(vunit_sum)) / (2 * pi * 100k)
+echo "cu_farad = $&cu_f" > noise_unit.txt
+alter @vunit_out[acmag] = 0
 noise v(vout) vvref dec 50 1 1g
 setplot noise1
 set filetype=binary

@@ -3,6 +3,7 @@
 * ramp.sp   Cx ramp through all three ranges
 * ============================================================================
 .include $ROOT/benches/havcap_rig.inc
+.include $ROOT/benches/sensor.inc
 
 .param tclk      = 312.5n
 .param tconv     = {32*tclk}
@@ -26,21 +27,11 @@ xrig avdd dvdd vref clk rst_n fix fix_range0 fix_range1
 
 * sensor
 * Cx steps by 30 fF in slot 1 of each conversion, while the reset switch is
-* closed. Cx is Cref plus a step part whose charge, dCx(t) v in pC, drives a
-* 1 pF capacitor; its current is copied across the plates. A current
-* Cx(t) dv/dt would not conserve charge across a step, and ngspice's ddt()
-* in a behavioural source lost about a third of it here.
+* closed.
 .func steps(k) {k < 3 ? 0 : k <= 102 ? k - 2 : k <= 202 ? 202 - k : 0}
 .func stairs(u) {steps(floor(u) - 1) + (steps(floor(u)) - steps(floor(u) - 1)) * min(1, (u - floor(u)) * tconv / tedge)}
-bcx_delta cx_delta 0 v = {cx_step*1e12} * stairs((time - t_first) / tconv + 1e-9)
-bcx_value cx_value 0 v = {cref_val} + 1e-12 * v(cx_delta)
-ccx_base  cx_plate sum_plate {cref_val}
-bcx_q     cx_charge 0 v = v(cx_delta) * v(cx_plate, sum_plate)
-ccx_q     cx_charge cx_sense 1p
-vcx_q     cx_sense 0 0
-fcx       cx_plate sum_plate vcx_q 1
-ccref     cr_plate sum_plate {cref_val}
-cstray    sum_plate 0 {stray}
+bcx_count cx_count 0 v = stairs((time - t_first) / tconv + 1e-9)
+xsensor   cx_plate cr_plate sum_plate cx_count cx_value sensor cref={cref_val} cx_step={cx_step} stray={stray}
 
 * unit capacitor
 * One more bank, with the 0.25 pF capacitor selected, gives Cu at this corner.

@@ -24,8 +24,9 @@ cdvdd   dvdd 0 1n
 vvref   vref_src 0 pwl(0 0 1u 1.2)
 rvref   vref_src vref 10
 cvref   vref 0 100p
-bclk    clk_src 0 v = {vddd} * 0.5 * (1 + tanh(6 * sin(6.283185307 * time / tclk)))
+bclk    clk_src 0 v = {vddd} * 0.5 * (1 + sin(6.283185307 * time / tclk))
 rclk    clk_src clk 50
+cclk    clk 0 2p
 vrst_n  rst_n 0 pwl(0 {vddd} 2n {vddd} 4n 0 {t_release} 0 {t_release+2n} {vddd})
 vfix    fix 0 {vddd}
 vfix0   fix_range0 0 {vddd}
@@ -56,20 +57,28 @@ vunit_out  unit_out 0 pwl(0 1.5 12u 1.5 13u 2.5)
 
 .csparam tstop = {tstop}
 .csparam t_dvdd = {t_dvdd}
-* A 1e15 ohm shunt on every node lets the operating point converge while the
-* logic model still holds every switch open (0.002 pA at 1.5 V).
 .option method=gear reltol=1e-3
 .control
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1) i(vprobe_ibn) i(vprobe_ibp)
-+ i(vvref) i(vunit_sum)
++ i(vvref) i(vunit_sum) v(xrig.xcore.exa_h) v(xrig.xcore.exb_h)
 tran 20n $&tstop uic
+
+* excitation drives while dvdd is absent
+* The vref peak is taken once cvref has charged.
+meas tran exa_peak max v(xrig.xcore.exa_h) from=0 to=$&t_dvdd
+meas tran exb_peak max v(xrig.xcore.exb_h) from=0 to=$&t_dvdd
+meas tran vref_peak_a min i(vvref) from=2u to=$&t_dvdd
+let drive_peak = max(exa_peak, exb_peak)
+let vref_peak_ua = -vref_peak_a * 1e6
 meas tran unit_charge integ i(vunit_sum) from=11u to=15u
 meas tran vref_a avg i(vvref) from=20u to=$&t_dvdd
 let cu = abs(unit_charge)
 let vref_ua = -vref_a * 1e6
 echo "cu_farad = $&cu" > startup_values.txt
 echo "vref_ua_no_dvdd = $&vref_ua" >> startup_values.txt
+echo "exc_drive_peak_v = $&drive_peak" >> startup_values.txt
+echo "vref_peak_ua_no_dvdd = $&vref_peak_ua" >> startup_values.txt
 write startup.raw v(vout) v(smpr) v(smps) v(range0) v(range1) i(vprobe_ibn) i(vprobe_ibp)
 .endc
 .end

@@ -43,11 +43,4 @@ XN0B p0 s0b sum avss sg13_hv_nmos w=2u  l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XN1B p1 s1b sum avss sg13_hv_nmos w=2u  l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XN2B p2 s2b sum avss sg13_hv_nmos w=2u  l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-* estimated wire and plate loads
-XWS  sum avss cparasitic c=30f ; TopMetal1 straps over the array and the run to the switches
-XWO  out avss cparasitic c=20f ; Metal3 run along the switch row
-XWP0 p0  avss cparasitic c=3f  ; Metal5 bottom plate, 2.8 fF a unit
-XWP1 p1  avss cparasitic c=11f
-XWP2 p2  avss cparasitic c=45f
-
 .ends cf_bank

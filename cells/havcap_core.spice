@@ -39,10 +39,31 @@ xdn_lo   q_lo lo dvdd avss level_dn
 
 * estimated wire loads
 * sum runs from its pad past the amplifier, reset switch and bank (about 300 um).
-xwire_sum   sum  avss cparasitic c=60f
-xwire_vout  vout avss cparasitic c=80f
-xwire_vcm   vcm  avss cparasitic c=40f
-xwire_thi   t_hi avss cparasitic c=30f
-xwire_tlo   t_lo avss cparasitic c=30f
+* Each 3.3 V control runs from its shifter across the macro to its switches.
+xwire_sum     sum     avss cparasitic c=60f
+xwire_vout    vout    avss cparasitic c=80f
+xwire_vcm     vcm     avss cparasitic c=40f
+xwire_thi     t_hi    avss cparasitic c=30f
+xwire_tlo     t_lo    avss cparasitic c=30f
+xwire_rst_h   rst_h   avss cparasitic c=40f
+xwire_rst_hb  rst_hb  avss cparasitic c=40f
+xwire_exa_h   exa_h   avss cparasitic c=30f
+xwire_exa_hb  exa_hb  avss cparasitic c=30f
+xwire_exb_h   exb_h   avss cparasitic c=30f
+xwire_exb_hb  exb_hb  avss cparasitic c=30f
+xwire_s0_h    s0_h    avss cparasitic c=30f
+xwire_s0_hb   s0_hb   avss cparasitic c=30f
+xwire_s1_h    s1_h    avss cparasitic c=30f
+xwire_s1_hb   s1_hb   avss cparasitic c=30f
+xwire_s2_h    s2_h    avss cparasitic c=30f
+xwire_s2_hb   s2_hb   avss cparasitic c=30f
+xwire_cs_h    cs_h    avss cparasitic c=30f
+xwire_cs_hb   cs_hb   avss cparasitic c=30f
+xwire_cth_h   cth_h   avss cparasitic c=30f
+xwire_cth_hb  cth_hb  avss cparasitic c=30f
+xwire_cmp_h   cmp_h   avss cparasitic c=30f
+xwire_cmp_hb  cmp_hb  avss cparasitic c=30f
+xwire_fast_h  fast_h  avss cparasitic c=30f
+xwire_fast_hb fast_hb avss cparasitic c=30f
 
 .ends havcap_core

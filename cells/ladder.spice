@@ -18,11 +18,12 @@ XRT8 t_lo avss avss rppd w=1u   l=80u
 
 * vcm divider
 * The reset switch clamps its midpoint here rather than on vcm, because the
-* midpoint takes about 50 fC when the switch opens. The 82 kohm source lets
-* under a tenth of it through the filter, where it would drift vcm during
-* integration.
-XRDT avdd vcm_div avss rppd w=0.5u l=349u                                                        ; 181 kohm, 10 uA in all
-XRDB vcm_div avss avss rppd w=0.5u l=285.6u                                                      ; 0.45 avdd
+* midpoint takes about 50 fC when the switch opens. The 20 kohm source lets
+* 2% of it through the filter, where it would drift vcm during integration.
+* The same divider charges the filter through the bypass during reset, so vcm
+* takes no step when fast falls; a second, faster divider left one of 2 mV.
+XRDT avdd vcm_div avss rppd w=1u   l=170.9u                                                        ; 44 kohm, 41 uA, 0.45 avdd
+XRDB vcm_div avss avss rppd w=1u   l=139.5u                                                        ; 36 kohm
 
 * vcm filter
 XRF  vcm_div vcm  avss rppd w=0.5u l=1772u                                                          ; 0.9 Mohm, R C2 1.44e-15
@@ -36,17 +37,7 @@ XCF7 vcm  avss cap_cmim w=57.7u l=57.7u
 XCF8 vcm  avss cap_cmim w=57.7u l=57.7u
 
 * filter bypass
-XNBY vcm  fast  vcm_div avss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; well below the 82 kohm source
-XPBY vcm  fastb vcm_div avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-
-* fast divider
-* Bypassing the filter alone leaves a 11 us time constant, so a 20 kohm
-* divider joins vcm while fast is high (41 uA during reset only). Its
-* switches sit on the vcm side and are scaled 9 to 11 like the resistors,
-* so vcm does not step when fast falls.
-XRFT avdd m1   avss rppd w=1u   l=170u                                                           ; 44 kohm
-XRFB m2   avss avss rppd w=1u   l=139.5u                                                         ; 36 kohm
-XNFT m1   fast vcm  avss sg13_hv_nmos w=1.8u l=0.45u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u  ; 2 percent of XRFT
-XNFB m2   fast vcm  avss sg13_hv_nmos w=2.2u l=0.45u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XNBY vcm  fast  vcm_div avss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; 1.4 kohm, 0.9 us with the filter
+XPBY vcm  fastb vcm_div avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; takes back XNBY's charge
 
 .ends ladder

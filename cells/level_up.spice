@@ -24,6 +24,14 @@ XPD2 k2   k2   k1   k1   sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps
 XPK  a    in   k2   k2   sg13_hv_pmos w=0.3u l=40u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 39 nA at fast_hot, flips in 2 us cold
 XNKD k2   k2   avss avss sg13_hv_nmos w=0.3u l=20u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; returns the charge in's edges put on k2
 
+* power-up preset
+* While avdd ramps without dvdd, a and b float and the latch can start with
+* out high. These capacitors pull a up with avdd and hold b at avss, so the
+* latch starts with out low before the keeper has headroom. They carry no DC
+* path, so in's edges cannot pump them.
+XCA  a    avdd cap_cmim w=3.7u l=3.7u                                                        ; 20 fF, about 5x a's other load
+XCB  b    avss cap_cmim w=3.7u l=3.7u                                                        ; 20 fF, about 5x b's other load
+
 * output drivers
 XON  out  a    avss avss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  ; 200 fF in 5 ns
 XOP  out  a    avdd avdd sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u

@@ -10,8 +10,9 @@ Design review
 
 The plan was reviewed twice before design work. The first review worked
 concrete cases through the plan at the worst corners, and the second reread the
-plan and the bench definitions. Finding 12 comes from a later review of the
-first built circuit. The table below lists every finding that held, its
+plan and the bench definitions. Findings 12 to 20 come from a later review of
+the first built circuit, which worked each failing case through the benches
+again before it was recorded. The table below lists every finding that held, its
 failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -62,8 +63,10 @@ failing case, its severity, the fix and the test or run that covers it.
      - Serious
      - 1 fF or less, extracted. tg_rst is two gates in series with the
        midpoint held at vcm while open.
-     - Not built yet. The ramp and settle benches on the extracted core will
-       cover it once the core is drawn (listed as pending).
+     - sum_vout_coupling, a row of the project's own (coupling bench on the
+       extracted reset switch and bank), with the planted fault
+       sum_beside_out; the bank's own coupling row; every bench with the
+       three blocks extracted.
    * - 6
      - Gate-induced drain leakage of an off PMOS (about 0.9 pA per um at
        fast_hot) droops the 1 pF range by more than 5 mV in 36 us.
@@ -116,3 +119,71 @@ failing case, its severity, the fix and the test or run that covers it.
        bench (design note 13).
      - ramp bench at tt, slow_cold and fast_hot (function_typical, function),
        and every transient bench at every corner in the sign-off run.
+   * - 13
+     - The loop bench combined its two injections with a minus sign that its
+       source orientation does not need, so printed margins were about 24
+       degrees high (103.7 against 79.5 on the 4 pF range at tt). A one-pole
+       toy loop of true gain 1.43 read 6.13.
+     - Serious
+     - ti = ix/(1 - ix), combined in havcap/measure.py, which also refuses a
+       loop gain that starts near the negative real axis.
+     - tests/test_measure.py (the toy loop in Python and in ngspice, the
+       swapped sign, a two-pole loop), loop bench at every corner.
+   * - 14
+     - The sum side of tg_rst was NMOS alone, where a CMOS transmission gate
+       is asked for.
+     - Lesser
+     - A 2 um PMOS with its 1.5 um dummy on the sum side (about 27 pA of off
+       PMOS leakage at 125 C).
+     - leak bench at 125 C and loop bench (reset loop), every corner.
+   * - 15
+     - The comparator synchronisers reset to "below 15%", so the first range
+       update after rst_n stepped 4 pF down to 1 pF before any comparison and
+       conversion 0 ran on the 1 pF range.
+     - Serious
+     - The range rule waits for the first decision (slot 28 of conversion 0)
+       unless fix is high.
+     - tests/test_logic_range.py (Icarus, range of conversions 0 to 2, with
+       and without fix).
+   * - 16
+     - The noise figure divided by the nominal 0.25 pF unit, so it read about
+       10% low at slow_cold and 10% high at fast_hot.
+     - Lesser
+     - Cu measured by an AC run in the noise deck itself.
+     - noise bench (cu_ff printed), every corner.
+   * - 17
+     - Readings drifted after reset while vcm settled through its filter. A
+       faster divider that joined vcm during reset had a ratio 0.07% off the
+       main divider and left a 2 mV step when fast fell.
+     - Serious
+     - One 80 kohm divider feeds vcm through the bypass during reset, and the
+       second divider is gone (design note 14).
+     - leak bench on the first conversion after reset, reference bench.
+   * - 18
+     - While avdd ramps without dvdd, a shifter output rose to 0.6 V (tt) and
+       1.6 V (slow_cold), which can close exc_a and exc_b together across
+       vref (1.16 mA peak from vref at slow_cold).
+     - Serious
+     - A 20 fF preset capacitor on each latch node (a to avdd, b to avss),
+       with no DC path that in's edges could pump (design note 15).
+     - startup bench (exc_drive_peak_v, a row of the project's own, and
+       vref_peak_ua_no_dvdd), every corner.
+   * - 19
+     - The 3.3 V control nets and the bench clock carried no capacitance, so
+       the time-step control never saw a clock edge and the switch drivers
+       saw no wire load.
+     - Lesser
+     - Estimated wire loads of 30 to 40 fF on every control net in
+       havcap_core and a 2 pF clock pad in the benches.
+     - every transient bench.
+   * - 20
+     - The sensor model was written twice (ramp and inl), readings were
+       paired twice (ramp and measure), the startup deck named a shunt it does
+       not have, and the noise and loop benches lost the operating point at
+       fast_hot -40 C and slow_cold.
+     - Lesser
+     - benches/sensor.inc, one strobe pairing in havcap/measure.py, the
+       comment removed, and a noiseless 1e12 H inductor beside each bench
+       resistor.
+     - tests/test_measure.py and tests/test_ramp.py, noise and loop benches
+       at every corner.

@@ -3,21 +3,25 @@
 # ============================================================================
 import numpy as np
 
-from .signals import crossings
+from .signals import crossings, sample
+
+
+def strobe_pairs(time, smpr, smps, level):
+    """(reset, signal) strobe times of every conversion: each smps fall with the smpr fall before it."""
+    reset_edges = crossings(time, smpr, level, -1)
+    signal_edges = crossings(time, smps, level, -1)
+    pairs = []
+    for t_signal in signal_edges:
+        earlier = reset_edges[reset_edges < t_signal]
+        if earlier.size:
+            pairs.append((float(earlier[-1]), float(t_signal)))
+    return pairs
 
 
 def readings(time, vout, smpr, smps, level):
     """Reading of every conversion: vout at the smps fall less vout at the smpr fall before it."""
-    reset_edges = crossings(time, smpr, level, -1)
-    signal_edges = crossings(time, smps, level, -1)
-    result = []
-    for t_signal in signal_edges:
-        earlier = reset_edges[reset_edges < t_signal]
-        if earlier.size == 0:
-            continue
-        t_reset = earlier[-1]
-        result.append(float(np.interp(t_signal, time, vout) - np.interp(t_reset, time, vout)))
-    return result
+    return [float(sample(time, vout, t_signal)[0] - sample(time, vout, t_reset)[0])
+            for t_reset, t_signal in strobe_pairs(time, smpr, smps, level)]
 
 
 def settle_time(time, vout, t_step, fit_from=8e-6, fit_to=16e-6, band=1e-3):
@@ -85,3 +89,51 @@ def settled_after(time, value, t_start, fraction=0.05):
     if last + 1 >= time.size:
         raise ValueError("value has not settled by the end of the record")
     return max(0.0, float(time[last + 1] - t_start))
+
+
+def tian_loop_gain(tv, ix):
+    """Loop gain from a voltage and a current injection at one break (Tian's method).
+
+    The break is a series source from the driven side (load, its + node) to the
+    driving side (amp), and a shunt source from ground into load. tv is
+    -v(amp)/v(load) with the series source at 1 V, ix the current through the
+    series source with the shunt source at 1 A.
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ix = np.asarray(ix, dtype=complex)
+    if tv.shape != ix.shape or tv.size == 0:
+        raise ValueError("tv and ix must be equal, non-empty arrays")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ix))):
+        raise ValueError("injection results must be finite")
+    ti = ix / (1 - ix)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, gain):
+    """(crossover frequency, phase margin in degrees) at the last fall of |gain| through 1.
+
+    gain is a negative-feedback loop gain, whose phase at the lowest frequency
+    lies between -135 and +45 deg (a dominant pole may already have turned it).
+    A loop gain that starts near the negative real axis, or below 1, is refused.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 10 or frequency.shape != gain.shape or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise over ten points or more, one gain a point")
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("loop gain must be finite")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below 1 at the lowest frequency")
+    if not -135 <= phase[0] <= 45:
+        raise ValueError(f"loop gain starts at {phase[0]:.1f} deg, not near 0: injection sign or orientation")
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falls.size == 0:
+        raise ValueError("loop gain never falls through 1")
+    index = falls[-1]
+    m0, m1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    share = m0 / (m0 - m1)
+    log_f = np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index]))
+    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+    return float(np.exp(log_f)), float(180.0 + crossing_phase)

@@ -121,10 +121,10 @@ def inl_figures(folder):
 def leak_figures(folder):
     data, time = transient(folder, "leak.raw")
     steps = step_times(time, vector(data, "cx_plate"))
-    if steps.size < 3 or steps[2] + 40e-6 > time[-1]:
-        raise SystemExit("leak: no third integration step with 40 us after it")
+    if steps.size < 1 or steps[0] + 40e-6 > time[-1]:
+        raise SystemExit("leak: no integration step with 40 us after it")
     vout = vector(data, "vout")
-    start, end = np.interp([steps[2] + 4e-6, steps[2] + 40e-6], time, vout)
+    start, end = np.interp([steps[0] + 4e-6, steps[0] + 40e-6], time, vout)
     print(f"droop_mv = {abs(end - start) * 1e3:.4f}")
 
 
@@ -134,7 +134,6 @@ def offset_figures(folder):
 
 
 NOISE_INTERVAL = 15 * 312.5e-9
-NOISE_SENSITIVITY = REFERENCE_VOLTS / 0.25e-12
 OPERATING_POINT_LIMIT = 0.1
 
 
@@ -150,19 +149,45 @@ def noise_figures(folder):
     data = read_raw(folder / "noise.raw")
     rms = measure.two_sample_noise(vector(data, "frequency"), vector(data, "onoise_spectrum"),
                                    NOISE_INTERVAL)
+    unit = read_values(folder / "noise_unit.txt")["cu_farad"]
+    if not 0.1e-12 < unit < 0.5e-12:
+        raise SystemExit(f"noise: unit capacitor of {unit:.4g} F is not a 0.25 pF unit")
     print(f"vout_rms_uv = {rms * 1e6:.3f}")
-    print(f"cx_rms_ff = {rms / NOISE_SENSITIVITY * 1e15:.5f}")
+    print(f"cu_ff = {unit * 1e15:.3f}")
+    print(f"cx_rms_ff = {rms * unit / REFERENCE_VOLTS * 1e15:.5f}")
+
+
+def read_table(path):
+    """Columns of a wrdata table with vector names in its first line."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: {len(names)} names but rows of another width")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+LOOP_CASES = {1: "reset_cref", 2: "reset_cref3p", 3: "range4"}
 
 
 def loop_figures(folder):
     operating_point(folder / "loop_op.txt")
-    margins = read_values(folder / "loop_margins.txt")
-    for name, value in margins.items():
-        print(f"{name} = {value:.4f}")
-    cases = [value for name, value in margins.items() if name.startswith("pm_")]
-    if len(cases) != 3:
-        raise SystemExit("loop: three phase margins expected")
-    print(f"pm_deg = {min(cases):.4f}")
+    table = read_table(folder / "loop_ac.txt")
+    margins = []
+    for number, name in LOOP_CASES.items():
+        tv = table[f"tv{number}_re"] + 1j * table[f"tv{number}_im"]
+        ix = table[f"ix{number}_re"] + 1j * table[f"ix{number}_im"]
+        gain = measure.tian_loop_gain(tv, ix)
+        crossover, margin = measure.phase_margin(table["frequency"], gain)
+        print(f"pm_{name}_deg = {margin:.4f}")
+        print(f"crossover_{name}_mhz = {crossover / 1e6:.4f}")
+        margins.append(margin)
+    print(f"pm_deg = {min(margins):.4f}")
 
 
 STARTUP_RAMP_END = 10e-6
@@ -177,6 +202,8 @@ def startup_figures(folder):
                  for name in ("i(vprobe_ibn)", "i(vprobe_ibp)"))
     print(f"time_us = {settle * 1e6:.4f}")
     print(f"vref_ua_no_dvdd = {values['vref_ua_no_dvdd']:.4f}")
+    print(f"vref_peak_ua_no_dvdd = {values['vref_peak_ua_no_dvdd']:.4f}")
+    print(f"exc_drive_peak_v = {values['exc_drive_peak_v']:.4f}")
 
     level = logic_level()
     signal_edges = crossings(time, vector(data, "smps"), level, -1)
@@ -190,6 +217,28 @@ def startup_figures(folder):
     print(f"first_reading_us = {(good[0] - STARTUP_RELEASE) * 1e6:.4f}")
 
 
+def reference_figures(folder):
+    level = logic_level()
+    runs = {}
+    for name in ("coarse", "fine"):
+        data, time = transient(folder, f"reference_{name}.raw")
+        runs[name] = ramp.conversions(time, vector(data, "vout"), vector(data, "smpr"),
+                                      vector(data, "smps"), vector(data, "range0"),
+                                      vector(data, "range1"), vector(data, "cx_value"), level)
+    coarse, fine = runs["coarse"], runs["fine"]
+    if len(coarse) != len(fine) or len(coarse) < 10:
+        raise SystemExit(f"reference: {len(coarse)} and {len(fine)} conversions")
+    differences = []
+    for number, (first, second) in enumerate(zip(coarse, fine)):
+        if first.range_code != second.range_code:
+            raise SystemExit(f"reference: conversion {number} ran on ranges {first.range_code} and {second.range_code}")
+        difference = (first.reading - second.reading) * 1e3
+        differences.append(abs(difference))
+        print(f"conversion {number}: range {first.range_code}, {first.reading:.5f} V, "
+              f"{difference:+.4f} mV against reltol 1e-4")
+    print(f"reference_diff_mv = {max(differences):.4f}")
+
+
 BENCHES = {
     "ramp": ramp_figures,
     "settle": settle_figures,
@@ -200,6 +249,7 @@ BENCHES = {
     "noise": noise_figures,
     "loop": loop_figures,
     "startup": startup_figures,
+    "reference": reference_figures,
 }
 
 

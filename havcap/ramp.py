@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .measure import strobe_pairs
 from .signals import crossings, sample
 
 FULL_SCALE = 1.0
@@ -29,21 +30,17 @@ def range_codes(bit0, bit1, level):
 
 
 def conversions(time, vout, smpr, smps, bit0, bit1, cx, level):
-    """Pair each smps falling edge with the smpr falling edge before it."""
+    """Every conversion that has an smpr fall after it, which ends its range decision."""
     reset_edges = crossings(time, smpr, level, -1)
-    signal_edges = crossings(time, smps, level, -1)
     codes = range_codes(bit0, bit1, level)
     result = []
-    for index, t_signal in enumerate(signal_edges):
-        earlier = reset_edges[reset_edges < t_signal]
+    for t_reset, t_signal in strobe_pairs(time, smpr, smps, level):
         later = reset_edges[reset_edges > t_signal]
-        if earlier.size == 0 or later.size == 0:
+        if later.size == 0:
             continue
-        t_reset = earlier[-1]
-        t_next = later[0]
         reading = float(sample(time, vout, t_signal)[0] - sample(time, vout, t_reset)[0])
         code = int(codes[np.searchsorted(time, t_signal)])
-        next_code = int(codes[np.searchsorted(time, t_next)])
+        next_code = int(codes[np.searchsorted(time, later[0])])
         result.append(Conversion(reading, code, float(sample(time, cx, t_signal)[0]), next_code))
     return result
 

@@ -22,6 +22,7 @@ module havcap_range (
   logic [1:0] lo_sync;
   logic [1:0] range_next;
   logic [1:0] range_fixed;
+  logic       decided;
 
   // Comparator synchronisers
   // The latches change only in slot 27, so the second stage is stable by slot 29.
@@ -50,12 +51,23 @@ module havcap_range (
     end
   end
 
+  // First decision after reset
+  // The synchronisers hold no comparison until slot 28 of the first
+  // conversion, so the range rule waits for it and conversion 0 runs on 4 pF.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decided <= 1'b0;
+    end else if (ready && slot == 5'd28) begin
+      decided <= 1'b1;
+    end
+  end
+
   // Range register
   // Changes on the edge into slot 0, while the reset switch is closed.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       range <= RANGE_4;
-    end else if (ready && slot == 5'd31) begin
+    end else if (ready && slot == 5'd31 && (fix || decided)) begin
       range <= range_next;
     end
   end

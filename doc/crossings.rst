@@ -1,0 +1,141 @@
+.. ===========================================================================
+.. crossings.rst   Short benches at the crossings of the corners
+.. ===========================================================================
+
+Crossings
+=========
+
+1. Corners
+----------
+
+The sign-off corners pair slow devices with low supply and cold, and fast
+devices with high supply and hot. The four crossings below are the other
+cases that the specification's ranges allow. Each runs at the logic supply
+that goes with its analog supply (1.08 V at 3.0 V, 1.32 V at 3.6 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - avdd
+     - Temperature
+     - Resistors and capacitors
+   * - slow_hot_low
+     - ss
+     - 3.0 V
+     - 125 C
+     - typical
+   * - fast_cold_low
+     - ff
+     - 3.0 V
+     - -40 C
+     - typical
+   * - slow_mos_fast_passives
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs
+   * - fast_mos_slow_passives
+     - ff
+     - 3.6 V
+     - 125 C
+     - wcs
+
+2. Run
+------
+
+The command was ``make crossings JOBS=4``, started on 2026-12-23 at
+12:41 UTC, which runs ``signoff sim signoff/sweeps/havcap.toml BENCH
+--corner CROSSING`` for the settle, leak, noise, loop, startup and reference
+benches at each crossing, one ngspice thread a run. The settle and noise
+benches run at -40 and 125 C and the leak bench at 125 C whatever the
+crossing's own temperature, as their rows ask. The runs at slow_hot_low and
+the first settle and leak runs at fast_cold_low simulated every block from
+its schematic. The later runs, started after the amplifier and the reset
+switch were drawn, simulated those two blocks from their extracted layouts
+and the rest from the schematic. The feedback bank was schematic in every
+run. The three drawn blocks' own benches (ota_gain, tg_rst_ron and
+cf_bank_coupling, from signoff/sweeps/CELL.toml) were run at each crossing
+on their extracted layouts, one at a time, after the other runs.
+
+3. Results
+----------
+
+Every run finished. Every row held at every crossing except the reset
+switch's on-resistance at slow_hot_low, which read 465 ohm against the plan's
+300 ohm budget (design note 18). The switch was widened, and slow_hot_low is
+now a fourth corner of the reset switch's own configuration, so CI holds the
+row there. The table below gives the figures, with the worst of the two
+temperatures where a bench runs at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - slow_hot_low
+     - fast_cold_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - settle_us (4)
+     - 2.56
+     - 2.53
+     - 2.33
+     - 2.69
+   * - droop_mv at 125 C (5)
+     - 1.57
+     - 1.97
+     - 1.71
+     - 2.16
+   * - cx_rms_ff, estimate (0.3)
+     - 0.218
+     - 0.210
+     - 0.218
+     - 0.207
+   * - pm_deg (60)
+     - 79.8
+     - 77.5
+     - 76.5
+     - 78.8
+   * - startup time_us (20)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - exc_drive_peak_v, project row (0.3)
+     - 0.163
+     - 0.189
+     - 0.205
+     - 0.123
+   * - reference_diff_mv (0.1)
+     - 0.0017
+     - 0.0011
+     - 0.0060
+     - 0.0049
+   * - ota gain_db (90)
+     - 102.1
+     - 108.6
+     - 105.2
+     - 105.1
+   * - tg_rst ron_ohm, first switch (300)
+     - 465
+     - 190
+     - 253
+     - 276
+   * - tg_rst ron_ohm, widened switch (300)
+     - 256
+     - 107
+     - 145
+     - 151
+   * - cf_bank coupling_ff (1)
+     - 0.397
+     - 0.397
+     - 0.397
+     - 0.397
+
+The reference bench also shows the range logic and the comparators at each
+crossing: in its twelve autoranged conversions every range step went the way
+the range rule asks, at both solver settings. At slow_hot_low, the case in
+which readings used to drift after reset, a steady Cx - Cref of 90 fF on the
+0.25 pF range read 431.34 mV in the first conversion that used it and
+431.00 mV eight conversions later.

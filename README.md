@@ -92,7 +92,7 @@ havcap_logic has the ports below.
 | Port | Direction | Meaning |
 |---|---|---|
 | clk | in | 3.2 MHz master clock (32 slots of 312.5 ns a conversion) |
-| rst_n | in | asynchronous reset; the range is 4 pF while it is low (the first conversion after it still runs on 1 pF, an open fault) |
+| rst_n | in | asynchronous reset; the range is 4 pF while it is low and for the first conversion after it |
 | hi, lo | in | comparator decisions, sampled twice |
 | fix, fix_range[1:0] | in | hold the range given (0: 0.25 pF, 1: 1 pF, 2 and 3: 4 pF) |
 | rst, exc_a, exc_b, sel[2:0], cs, cth, cmp, fast | out | switch and comparator controls |
@@ -117,41 +117,71 @@ so the smpr edge at the end of slot 10 is a slot away from any switch edge.
 
 After rst_n rises, one whole slot passes in the reset state before slot 0, so
 exc_a never turns on within a slot of an asynchronous reset. fast is high from
-rst_n low until that slot, bypassing the vcm filter resistor.
+rst_n low until that slot, bypassing the vcm filter resistor. The range rule
+acts only once the first conversion has been compared (slot 28), so
+conversion 0 runs on 4 pF unless fix is high.
 
-## 4. Building and testing
+## 4. Layout
+
+The amplifier, the reset switch and the feedback bank are drawn by short Magic
+Tcl scripts (layout/) that place the kit's device generators and draw their
+own wires. Each drawn block has a configuration of its own in signoff/ with
+one row on that block alone, and the main configuration simulates its
+extracted netlist (capacitance only) in every bench.
+
+| Block | Layout | Own row |
+|---|---|---|
+| ota | input pair as a common-centroid quad (A B / B A) with dummies, mirror pairs side by side, Crst as two halves within the kit's largest MIM | DC gain at mid-swing, 90 dB or more |
+| tg_rst | sum devices on the left, clamp in the middle, out devices on the right, sum and out wires never side by side | on-resistance, 300 ohm or less |
+| cf_bank | 21 units in a 5 by 5 common-centroid array with four dummy corners, switches in a row on one side | coupling from out to sum with every group off, 1 fF or less |
+
+![ota](doc/ota_layout.png)
+![tg_rst](doc/tg_rst_layout.png)
+![cf_bank](doc/cf_bank_layout.png)
+
+## 5. Building and testing
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
-    make demo    # builds the logic, runs the ramp at typical, plots reading and range
+    make demo    # builds the logic and layouts, runs the ramp at typical, plots reading and range
     make test    # pytest, then signoff run on every configuration in signoff/
 
 `make demo` writes build/demo/ramp_tt.png and takes about 45 minutes, because
-the ramp keeps the solver's trtol at 1 (doc/design_notes.rst, note 13).
-`make test` runs the measurement tests and then
-`signoff run signoff/havcap.toml`, which simulates every bench
-at the three locked corners (and 30 mismatch samples a corner for the offset
-row) and judges each figure against the specification.
+the ramp keeps the solver's trtol at 1 (Design notes, note 13).
+`make test` runs the measurement and logic tests and then `signoff run` on
+signoff/havcap.toml and on the three drawn blocks' configurations. The main
+run simulates every bench at the three locked corners (and 30 mismatch
+samples a corner for the offset row), judges each figure against the
+specification, and plants the faults in tests/faults/ in copies of the
+project to show that a row catches each.
+
+Two sweeps run outside CI, from signoff/sweeps/havcap.toml. `make crossings`
+runs the short benches at four crossings of process, supply, temperature and
+passives (Crossings, in doc/). `make solver-reference` runs twelve autoranged
+conversions at tt twice, at the benches' solver setting and at reltol 1e-4,
+and prints the largest difference of a reading (Design notes, note 14).
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE
-d_cosim and the vlnggen script, Verilator, the IHP SG13G2 kit under
-$PDK_ROOT, Python 3 (numpy, scipy, matplotlib, pytest from requirements.txt)
-and signoff. signoff is the project's sign-off tool and is not part of this
-repository. The last line of a signoff run is its verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list (signoff/pending), which CI prints.
+d_cosim and the vlnggen script, Verilator, Icarus Verilog, Magic, the IHP
+SG13G2 kit under $PDK_ROOT, Python 3 with the klayout module (numpy, scipy,
+matplotlib, pytest from requirements.txt) and signoff. signoff is the
+project's sign-off tool and is not part of this repository. The last line of
+a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list
+(signoff/pending), which CI prints.
 
-## 5. Repository
+## 6. Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and havcap_core |
+| layout/ | Magic Tcl scripts of the drawn blocks |
 | rtl/ | havcap_seq, havcap_range, havcap_logic and the d_cosim wrapper havcap_cosim |
 | benches/ | ngspice testbenches, one a sign-off bench, and the shared rig |
 | havcap/ | measurement code run after the benches (readings, settling, noise) |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| tests/ | pytest tests of the measurement code and the range logic; tests/cases/ holds their own inputs, tests/faults/ the planted faults |
+| signoff/ | sign-off configurations, the locked limits, the pending list and the sweeps outside CI |
+| doc/ | design review, design notes, crossings, plots |
 
 The technique follows a journal paper on a switched-capacitor readout for an
 ultrasensitive capacitive microflowmeter (its title is not part of the copy
