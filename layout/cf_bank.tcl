@@ -4,7 +4,7 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cf_bank.tcl
 
-# Generated cells go in a folder of their own, the GDS beside it.
+# Generated cells go in a folder of their own, with the GDS beside it.
 set out_dir [file normalize build/layout/cf_bank]
 file mkdir $out_dir
 cd $out_dir
@@ -50,7 +50,7 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Vias between two metals, one cut layer above the other.
+# via stacks
 set metals {m1 m2 m3 m4 m5 m6}
 set cuts   {via1 via2 via3 via4 via5}
 set cut_size {0.26 0.26 0.26 0.26 0.9}
@@ -274,7 +274,6 @@ foreach group {p0 p1 p2} {
     set bar_right($group) $escape($group)
 }
 set out_left  1e9
-set out_right -1e9
 set sum_right -1e9
 set well_left  1e9
 set well_right -1e9
@@ -306,7 +305,6 @@ foreach {name type finger fingers length xc gate group bypass} $switches {
             via1_pad $xs $y_via
             vwire m2 $xs $y_via $y_out 0.26
             set out_left  [expr {min($out_left, $xs)}]
-            set out_right [expr {max($out_right, $xs)}]
         } elseif {$net eq "sum"} {
             # The sum riser steps away from the pK riser beside it.
             set xr [expr {$xs - 1.0}]
@@ -405,6 +403,7 @@ port_label avss m1 [expr {$ring_left}] [expr {$ring_bottom + 2.0}]
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
+cellname delete (UNNAMED)
 select top cell
 writeall force
 gds write ../cf_bank.gds
