@@ -12,7 +12,8 @@ The plan was reviewed twice before design work. The first review worked
 concrete cases through the plan at the worst corners, and the second reread the
 plan and the bench definitions. Findings 12 to 20 come from a later review of
 the first built circuit, which worked each failing case through the benches
-again before it was recorded. The table below lists every finding that held, its
+again before it was recorded. Findings 21 and 22 came from the crossings and
+from the first sign-off run with the blocks extracted. The table below lists every finding that held, its
 failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -187,3 +188,16 @@ failing case, its severity, the fix and the test or run that covers it.
        resistor.
      - tests/test_measure.py and tests/test_ramp.py, noise and loop benches
        at every corner.
+   * - 21
+     - At ss, 3.0 V and 125 C the reset switch read 465 ohm against the plan's
+       300 ohm.
+     - Lesser
+     - Series NMOS widened to 44 um (design note 18).
+     - tg_rst configuration, with that crossing as a fourth corner.
+   * - 22
+     - With the bank extracted, the 4 pF range reads 1.0 to 1.5% of full scale
+       high against 16 measured units, because the plate wiring adds about 2%
+       to the one-unit group and 0.8% to the 16-unit group (design note 19).
+     - Serious
+     - Open: shielded bottom-plate routing and a range-ratio row on the bank.
+     - ramp bench (function rows, pending).

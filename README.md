@@ -27,47 +27,57 @@ ADC's difference of the smpr and smps samples.
 
 ## 1. Results
 
-The table below holds the specification's rows, with the figures of the sign-off
-run named under it. Every figure is from the schematic (estimated
-wire loads, junction areas on every device); no block is drawn yet. Rows that
-are not met, or not built, are listed in signoff/pending and shown as such.
+The table below holds the specification's rows and the project's own, with
+the figures of the sign-off run named under it. The amplifier, the reset
+switch and the feedback bank are simulated from their extracted layouts
+(capacitance only), and every other block from its schematic with estimated
+wire loads and junction areas on every device. Rows that are not met, or not
+built, are listed in signoff/pending and shown as such.
 
-Run: `.ci/run` (`make test`, then `signoff run signoff/havcap.toml`) on a clean
-clone with an empty HOME, 2026-12-23 at 07:24 UTC, on the schematic. It took
-43 minutes on 8 cores, most of it the ramp at each corner. "open" means the
-row is on the pending list.
+Run: `.ci/run` (`make test`, then `signoff run` on every configuration) on a
+clean clone of commit 1b647d6 with an empty HOME, 2026-12-23 at 14:12 UTC.
+The ramp took 76 minutes of CPU a corner, and the whole run 83 minutes on
+8 cores. The run ended with SIGNOFF FAIL for havcap, because the function
+rows, missed as below, were not yet on the pending list; they are now. The
+ota, tg_rst and cf_bank configurations ended with SIGNOFF PASS. "open" means
+the row is on the pending list.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical (ramp, wrong conversions) | 0 | 0 of 203 | | | met |
-| function (ramp, wrong conversions) | 0 | 0 of 203 | 0 of 203 | 0 of 203 | met |
-| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.20 / 2.88 | 2.54 / 3.53 | 1.93 / 2.42 | met |
-| stray, 1 pF range | 0.25 % | 0.017 | 0.008 | 0.042 | met |
-| INL, 1 pF range | 0.1 % FS | 0.0026 | 0.0003 | 0.0145 | met |
-| leakage droop at 125 C | 5 mV | 1.00 | 0.63 | 1.65 | met |
-| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 4.98 | 3.88 | 6.25 | met |
-| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.158 / 0.214 | 0.145 / 0.197 | not measured / 0.236 | open |
-| power at typical | 2.5 mW | 1.243 | | | met |
-| stability, phase margin as printed | 60 deg | 103.7 | not measured | 103.3 | open |
+| function_typical (ramp, wrong conversions) | 0 | 15 of 203 | | | open |
+| function (ramp, wrong conversions) | 0 | 15 of 203 | 0 of 203 | 61 of 203 | open |
+| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.20 / 2.49 | 2.49 / 2.79 | 1.92 / 2.18 | met |
+| stray, 1 pF range | 0.25 % | 0.0054 | 0.0043 | 0.0058 | met |
+| INL, 1 pF range | 0.1 % FS | 0.0008 | 0.0004 | 0.0013 | met |
+| leakage droop at 125 C | 5 mV | 1.64 | 1.27 | 2.27 | met |
+| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 0.16 | 0.11 | 0.13 | met |
+| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.158 / 0.215 | 0.160 / 0.218 | 0.158 / 0.213 | met |
+| power at typical | 2.5 mW | 1.347 | | | met |
+| stability, smallest phase margin | 60 deg | 77.8 | 78.1 | 77.0 | met |
 | startup, bias within 5% after the ramp | 20 us | 0 | 0 | 0 | met |
-| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.016 | 0.013 | 0.019 | met |
+| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.020 | 0.012 | 0.021 | met |
+| shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.181 | 0.141 | met |
+| sum_vout_coupling (project row), extracted | 1 fF | 0.399 | 0.399 | 0.399 | met |
 | model agreement, model INL | 0.2 / 0.05 % FS | model not built | | | open |
 | logic bench, reset test, flow slack and DRC | 0 | not built | | | open |
 
-Every judged conversion of the ramp reads within 3.4 mV of its ideal value
-(1% of full scale is 10 mV). The startup bench also prints the first reading
-within 1% of full scale, 8.7 us after rst_n at every corner, and the vref
-current while dvdd is absent, 14.5 uA (tt), 13.4 uA (slow_cold) and 15.8 uA
-(fast_hot), the ladder's own current. The noise point at fast_hot and -40 C
-and the loop bench at slow_cold lose their operating point. The printed phase
-margins are known to be too high, because the loop bench's current-injection
-ratio carries a wrong sign, so the stability row stays open even where it
-prints a figure. doc/design_notes.rst records each failure met and its fix.
+Every wrong conversion of the ramp is a reading 1.0 to 1.5% of full scale
+above its ideal value on the 4 pF range. The bank's plate wiring adds about
+2% to the one-unit group from which the unit is measured and about 0.8% to
+the 16-unit group, so the range ratios are no longer exactly 1:4:16
+(Design notes, note 19). In the earlier runs on the schematic the ramp had
+no wrong conversion at any corner. The offset figure fell from 6.25 mV to
+0.16 mV once the vcm step after reset was removed (Design notes, note 14).
+The drawn blocks' own rows, from the same run, are in section 4.
 
-The curve below is the ramp at tt from the same run: the reading of each
-conversion and the feedback capacitor against Cx - Cref, rising and falling
-(doc/ramp_tt.png, made by `python3 -m havcap.plots` from the run's
-ramp_readings.csv).
+The startup bench also prints the first reading within 1% of full scale,
+8.7 us after rst_n at every corner, and the vref current while dvdd is
+absent, 13 to 16 uA, the ladder's own current.
+
+The curve below is the ramp at tt from the run of 2026-12-23 at 07:24 UTC,
+on the schematic: the reading of each conversion and the feedback capacitor
+against Cx - Cref, rising and falling (doc/ramp_tt.png, made by
+`python3 -m havcap.plots` from the run's ramp_readings.csv).
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -129,11 +139,20 @@ own wires. Each drawn block has a configuration of its own in signoff/ with
 one row on that block alone, and the main configuration simulates its
 extracted netlist (capacitance only) in every bench.
 
-| Block | Layout | Own row |
-|---|---|---|
-| ota | input pair as a common-centroid quad (A B / B A) with dummies, mirror pairs side by side, Crst as two halves within the kit's largest MIM | DC gain at mid-swing, 90 dB or more |
-| tg_rst | sum devices on the left, clamp in the middle, out devices on the right, sum and out wires never side by side | on-resistance, 300 ohm or less |
-| cf_bank | 21 units in a 5 by 5 common-centroid array with four dummy corners, switches in a row on one side | coupling from out to sum with every group off, 1 fF or less |
+| Block | Layout | Own row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| ota | input pair as a common-centroid quad (A B / B A) with dummies, mirror pairs side by side, Crst as two halves within the kit's largest MIM | DC gain at mid-swing, 90 dB or more | 105.4 | 107.1 | 101.6 |
+| tg_rst | sum devices on the left, clamp in the middle, out devices on the right, sum and out wires never side by side | on-resistance, 300 ohm or less (also held at ss, 3.0 V, 125 C: 256) | 136 | 145 | 151 |
+| cf_bank | 21 units in a 5 by 5 common-centroid array with four dummy corners, switches in a row on one side | coupling from out to sum with every group off, 1 fF or less | 0.397 | 0.397 | 0.397 |
+
+These figures are from each block's extracted layout in its own
+configuration, in the same clean-clone run as section 1. Each block passes
+the kit's DRC deck with no violation and matches its schematic in LVS. The
+areas are 39,348 um2 (ota), 491 um2 (tg_rst) and 10,481 um2 (cf_bank). The
+same run planted the two faults of tests/faults/ in copies of the project,
+and both were caught: a bias resistor drawn twice as long missed the
+settling row (4.0 to 6.2 us), and a sum wire routed beside the out riser of
+the reset switch missed sum_vout_coupling.
 
 ![ota](doc/ota_layout.png)
 ![tg_rst](doc/tg_rst_layout.png)
@@ -146,7 +165,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make demo    # builds the logic and layouts, runs the ramp at typical, plots reading and range
     make test    # pytest, then signoff run on every configuration in signoff/
 
-`make demo` writes build/demo/ramp_tt.png and takes about 45 minutes, because
+`make demo` writes build/demo/ramp_tt.png and takes about 80 minutes, because
 the ramp keeps the solver's trtol at 1 (Design notes, note 13).
 `make test` runs the measurement and logic tests and then `signoff run` on
 signoff/havcap.toml and on the three drawn blocks' configurations. The main
