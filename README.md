@@ -66,13 +66,16 @@ above its ideal value on the 4 pF range. The bank's plate wiring adds about
 2% to the one-unit group from which the unit is measured and about 0.8% to
 the 16-unit group, so the range ratios are no longer exactly 1:4:16
 (Design notes, note 19). In the earlier runs on the schematic the ramp had
-no wrong conversion at any corner. The offset figure fell from 6.25 mV to
-0.16 mV once the vcm step after reset was removed (Design notes, note 14).
+no wrong conversion at any corner. The offset figure fell from 6.25 mV in
+the first circuit to 0.16 mV here. The vcm step after reset, removed in this
+design (Design notes, note 14), is the likely cause; no run separated it
+from the other changes.
 The drawn blocks' own rows, from the same run, are in section 4.
 
 The startup bench also prints the first reading within 1% of full scale,
 8.7 us after rst_n at every corner, and the vref current while dvdd is
-absent, 13 to 16 uA, the ladder's own current.
+absent, 13.4 to 15.8 uA, the ladder's own current, with a peak of 77 uA
+while avdd ramps (slow_cold).
 
 The curve below is the ramp at tt from the run of 2026-12-23 at 07:24 UTC,
 on the schematic: the reading of each conversion and the feedback capacitor
