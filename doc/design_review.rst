@@ -199,5 +199,7 @@ failing case, its severity, the fix and the test or run that covers it.
        high against 16 measured units, because the plate wiring adds about 2%
        to the one-unit group and 0.8% to the 16-unit group (design note 19).
      - Serious
-     - Open: shielded bottom-plate routing and a range-ratio row on the bank.
-     - ramp bench (function rows, pending).
+     - Bank redrawn with every unit in the same wiring, each gap shielded
+       and every track roofed (design note 19). Ratios 0.20 to 0.23% off
+       1:4:16.
+     - cf_bank configuration, row range_ratio; ramp bench (function rows).

@@ -48,7 +48,7 @@ def ramp_plot(table_path, image_path, title):
 def main(argv):
     if len(argv) < 4 or argv[1] != "ramp":
         raise SystemExit("usage: python3 -m havcap.plots ramp READINGS.csv IMAGE.png [TITLE]")
-    title = argv[4] if len(argv) > 4 else "Ramp at 100 kHz, schematic, tt"
+    title = argv[4] if len(argv) > 4 else "Ramp at 100 kHz, tt"
     ramp_plot(argv[2], argv[3], title)
 
 

@@ -4,8 +4,10 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cf_bank.tcl
 
-# Generated cells go in a folder of their own, with the GDS beside it.
+# Generated cells go in a folder of their own, with the GDS beside it. The
+# folder is emptied first, so no cell of an earlier run is loaded again.
 set out_dir [file normalize build/layout/cf_bank]
+file delete -force $out_dir
 file mkdir $out_dir
 cd $out_dir
 
@@ -94,19 +96,24 @@ proc place {name device x y args} {
 # Floorplan
 # ----------------------------------------------------------------------------
 # The switch row lies below the array, and out runs along its far edge.
+# Collection bars for p0, p1 and p2 and the sum track lie between them.
+# The range ratios hold only if every unit sees the same wiring, so each unit
+# is ringed by a grounded shield at one distance, has a sum arm on each side
+# and one tab to its track, and no track faces sum or another group.
 set unit      12.86
 set plate     7.03
 set top_half  6.23
-set pitch     17.06
+set pitch     19.06   ;# 5 um between plates: shield 2.2 um, 1.4 um each side
+set gap       [expr {$pitch - 2.0 * $plate}]
+set shield_in 1.4     ;# plate to shield, wide-metal spacing beside a tab
+set tab_out   0.43    ;# via4 centre beyond the plate: 0.9 um from the MiM cap
+set tab_dy    -4.0    ;# tabs sit clear of the sum arm on the unit's axis
 set ax        0.0
 set yd        0.0
-set ay        [expr {$yd + 19.03}]
+set ay        29.03
 
 proc ux {column} {global ax pitch; return [expr {$ax + $column * $pitch}]}
 proc uy {row}    {global ay pitch; return [expr {$ay + $row * $pitch}]}
-
-set channel_a [expr {$ax + 1.5 * $pitch}]
-set channel_b [expr {$ax + 2.5 * $pitch}]
 
 # Heights above and below the device row
 set y_sum   [expr {$yd + 8.0}]
@@ -114,6 +121,11 @@ set y_ntap  [expr {$yd + 3.5}]
 set y_pbar  [expr {$yd + 2.9}]
 set y_ptap  [expr {$yd - 3.9}]
 set y_out   [expr {$yd - 10.5}]
+set y_bar(p0) [expr {$yd + 11.0}]
+set y_bar(p1) [expr {$yd + 13.0}]
+set y_bar(p2) [expr {$yd + 15.0}]
+set y_bar_shields [list [expr {$yd + 10.0}] [expr {$yd + 12.0}] [expr {$yd + 14.0}] [expr {$yd + 16.0}]]
+set y_roof_bottom [expr {$yd + 16.6}]
 set control_names {s0 s0b s1 s1b s2 s2b}
 set index 0
 foreach control $control_names {
@@ -121,11 +133,15 @@ foreach control $control_names {
     incr index
 }
 
-# Guard ring bounds
-set ring_left   [expr {[ux 0] - $plate - 4.0}]
-set ring_right  [expr {[ux 4] + $plate + 4.0}]
+# Outer edges of the shield grid and the guard ring
+set grid_left   [expr {[ux 0] - $plate - $gap}]
+set grid_right  [expr {[ux 4] + $plate + $gap}]
+set grid_bottom [expr {[uy 0] - $plate - $gap}]
+set grid_top    [expr {[uy 4] + $plate + $gap}]
+set ring_left   [expr {$grid_left - 1.5}]
+set ring_right  [expr {$grid_right + 1.5}]
 set ring_bottom [expr {$y_out - 2.0}]
-set ring_top    [expr {[uy 4] + $plate + 4.0}]
+set ring_top    [expr {$grid_top + 1.5}]
 set pin_left    [expr {$ring_left - 1.5}]
 
 # ----------------------------------------------------------------------------
@@ -152,67 +168,142 @@ for {set row 0} {$row < 5} {incr row} {
     }
 }
 
-# p2 bottom plates joined on Metal5
+# Shield grid on Metal5 in every gap, the outer ones included
+for {set k -1} {$k < 5} {incr k} {
+    set x1 [expr {[ux $k] + $plate + $shield_in}]
+    set x2 [expr {[ux [expr {$k + 1}]] - $plate - $shield_in}]
+    rect m5 $x1 [expr {$grid_bottom + $shield_in}] $x2 [expr {$grid_top - $shield_in}]
+    set y1 [expr {[uy $k] + $plate + $shield_in}]
+    set y2 [expr {[uy [expr {$k + 1}]] - $plate - $shield_in}]
+    rect m5 [expr {$grid_left + $shield_in}] $y1 [expr {$grid_right - $shield_in}] $y2
+}
+
+# Sum arms on TopMetal1: every unit has four, reaching the middle of each gap,
+# so neighbours join and a unit beside a dummy or the edge ends in a stub.
 for {set row 0} {$row < 5} {incr row} {
     for {set column 0} {$column < 5} {incr column} {
-        if {[group_at $row $column] ne "2"} continue
-        if {$column < 4 && [group_at $row [expr {$column + 1}]] eq "2"} {
-            hwire m5 [expr {[ux $column] + $plate - 0.5}] [expr {[ux [expr {$column + 1}]] - $plate + 0.5}] [uy $row] 2.0
-        }
-        if {$row < 4 && [group_at [expr {$row + 1}] $column] eq "2"} {
-            vwire m5 [ux $column] [expr {[uy $row] + $plate - 0.5}] [expr {[uy [expr {$row + 1}]] - $plate + 0.5}] 2.0
-        }
+        if {[group_at $row $column] eq "d"} continue
+        set x [ux $column]
+        set y [uy $row]
+        set reach [expr {$pitch / 2.0}]
+        hwire m6 [expr {$x + $top_half - 0.5}] [expr {$x + $reach}] $y 2.0
+        hwire m6 [expr {$x - $reach}] [expr {$x - $top_half + 0.5}] $y 2.0
+        vwire m6 $x [expr {$y + $top_half - 0.5}] [expr {$y + $reach}] 2.0
+        vwire m6 $x [expr {$y - $reach}] [expr {$y - $top_half + 0.5}] 2.0
     }
 }
 
-# Top plates joined on TopMetal1
-for {set row 0} {$row < 5} {incr row} {
-    for {set column 0} {$column < 4} {incr column} {
-        set left  [group_at $row $column]
-        set right [group_at $row [expr {$column + 1}]]
-        if {$left ne "d" && $right ne "d"} {
-            hwire m6 [expr {[ux $column] + $top_half - 0.5}] [expr {[ux [expr {$column + 1}]] - $top_half + 0.5}] [uy $row] 2.0
-        }
+# Grounded Metal4 under every gap, 1 um under the plates on each side: it
+# roofs the tracks, which run in the vertical gaps down to the collection
+# bars, and it closes the path under the shield from one plate to the next.
+for {set k -1} {$k < 5} {incr k} {
+    set x1 [expr {[ux $k] + $plate - 1.0}]
+    set x2 [expr {[ux [expr {$k + 1}]] - $plate + 1.0}]
+    rect m4 $x1 $y_roof_bottom $x2 $grid_top
+    set y1 [expr {[uy $k] + $plate - 1.0}]
+    set y2 [expr {[uy [expr {$k + 1}]] - $plate + 1.0}]
+    rect m4 $grid_left $y1 $grid_right $y2
+}
+
+# Tabs: column row side group line. A side tab (l or r) carries its via
+# stack 0.43 um beyond the plate edge and lands on the track at line; the
+# bottom tab of the lowest p2 unit in the middle column drops straight down.
+# Each track carries one group, from its highest tab down to its bar.
+set tabs [list \
+    0 1 l p2 {} 0 2 l p2 {} 0 3 l p2 {} \
+    4 1 r p2 {} 4 2 r p2 {} 4 3 r p2 {} \
+    1 0 l p2 {} 1 1 l p2 {} 1 3 l p2 {} 1 4 l p2 {} \
+    3 0 r p2 {} 3 1 r p2 {} 3 3 r p2 {} 3 4 r p2 {} \
+    1 2 r p1 {} 3 2 l p1 {} 2 1 r p1 {} 2 3 r p1 {} \
+    2 2 l p0 {} \
+    2 4 l p2 [expr {[ux 1] + $pitch / 2.0}] \
+    2 0 b p2 {} ]
+
+set roof_holes {}
+foreach {column row side group line} $tabs {
+    if {$side eq "b"} {
+        set xt [expr {[ux $column] + 3.0}]
+        set yt [expr {[uy $row] - $plate - $tab_out}]
+        rect m5 [expr {$xt - 0.4}] [expr {[uy $row] - $plate + 0.5}] [expr {$xt + 0.4}] [expr {$yt - 0.28}]
+    } else {
+        set sign [expr {$side eq "r" ? 1 : -1}]
+        set xt [expr {[ux $column] + $sign * ($plate + $tab_out)}]
+        set yt [expr {[uy $row] + $tab_dy}]
+        rect m5 [expr {[ux $column] + $sign * ($plate - 0.5)}] [expr {$yt - 0.4}] [expr {$xt + $sign * 0.28}] [expr {$yt + 0.4}]
+    }
+    if {$line eq ""} {set line $xt}
+    lappend roof_holes $xt $yt
+    set key [format %.3f $line]
+    if {![info exists track_top($key)]} {
+        set track_top($key) $yt
+        set track_group($key) $group
+    } else {
+        set track_top($key) [expr {max($track_top($key), $yt)}]
+    }
+    set tab_stack($xt,$yt) [list $line $group]
+}
+
+# Holes in the roofs around each tab's via stack
+foreach {xt yt} $roof_holes {
+    box values [grid [expr {$xt - 0.6}]]um [grid [expr {$yt - 0.6}]]um [grid [expr {$xt + 0.6}]]um [grid [expr {$yt + 0.6}]]um
+    erase m4
+}
+
+# Roofs tied to the shield grid at each crossing of the gaps
+for {set k -1} {$k < 5} {incr k} {
+    for {set r -1} {$r < 5} {incr r} {
+        stack [expr {[ux $k] + $pitch / 2.0}] [expr {[uy $r] + $pitch / 2.0}] 4 5
     }
 }
-for {set row 0} {$row < 4} {incr row} {
-    vwire m6 [ux 2] [expr {[uy $row] + $top_half - 0.5}] [expr {[uy [expr {$row + 1}]] - $top_half + 0.5}] 2.0
+
+# Tab via stacks, jogs and tracks
+set jogs {}
+foreach name [array names tab_stack] {
+    lassign [split $name ,] xt yt
+    lassign $tab_stack($name) line group
+    stack $xt $yt 3 5
+    if {abs($line - $xt) > 0.001} {
+        hwire m3 $xt $line $yt 0.4
+        lappend jogs $yt $xt $line
+    }
+}
+foreach key [array names track_top] {
+    set group $track_group($key)
+    vwire m3 $key [expr {$track_top($key) + 0.2}] [expr {$y_bar($group) - 0.3}] 0.4
+    stack $key $y_bar($group) 1 3
+    set bar_from($group,$key) 1
 }
 
-# p1 units to Metal3 in channel A
-proc tab {column row side y_offset} {
-    global plate
-    set x_edge [expr {[ux $column] + $side * $plate}]
-    set x_end  [expr {$x_edge + $side * 1.2}]
-    set y      [expr {[uy $row] + $y_offset}]
-    hwire m5 [expr {$x_edge - $side * 0.5}] $x_end $y 1.0
-    return $y
+# Grounded Metal3 lines on both sides of every track, shared where two tracks
+# lie 2.07 um apart, so no track faces the underside of another group's plate
+# past the roof's edge. Each runs from the foot of the roofs to 1 um above the
+# higher of its tracks, stops short of a jog that crosses it, and is tied to
+# the roof at its foot and at each row crossing.
+set shield_x {}
+foreach key [array names track_top] {
+    foreach side {-1 1} {
+        set xs [format %.3f [expr {$key + $side * 1.035}]]
+        if {![info exists shield_top($xs)]} {
+            lappend shield_x $xs
+            set shield_top($xs) -1e9
+        }
+        set shield_top($xs) [expr {max($shield_top($xs), $track_top($key) + 1.0)}]
+    }
 }
-
-foreach {column row side} {1 2 1  2 1 -1  2 3 -1} {
-    set y [tab $column $row $side 0.0]
-    rect m5 [expr {$channel_a - $side * 0.8}] [expr {$y - 0.5}] $channel_a [expr {$y + 0.5}]
-    stack $channel_a $y 3 5
+foreach xs $shield_x {
+    set top $shield_top($xs)
+    foreach {y_jog x_a x_b} $jogs {
+        if {$xs > min($x_a, $x_b) && $xs < max($x_a, $x_b) && $y_jog < $top + 0.7} {
+            set top [expr {min($top, $y_jog - 0.7)}]
+        }
+    }
+    vwire m3 $xs [expr {$y_roof_bottom + 0.3}] $top 0.3
+    stack $xs [expr {$y_roof_bottom + 0.5}] 3 4
+    for {set r -1} {$r < 5} {incr r} {
+        set yc [expr {[uy $r] + $pitch / 2.0}]
+        if {$yc < $top - 0.5} {stack $xs $yc 3 4}
+    }
 }
-set array_bottom [expr {[uy 0] - $plate}]
-vwire m3 $channel_a [uy 3] [expr {$array_bottom - 1.0}] 0.4
-
-# The fourth p1 unit reaches channel A through the gap below it.
-set x_bridge [expr {[ux 3] - 4.0}]
-set y_bridge [expr {[uy 1] + $pitch / 2.0}]
-vwire m5 $x_bridge [expr {[uy 2] - $plate + 0.5}] $y_bridge 1.0
-stack $x_bridge $y_bridge 3 5
-hwire m3 $channel_a $x_bridge $y_bridge 0.4
-
-# p0 unit to Metal4 down channel B
-set y [tab 2 2 1 -4.0]
-rect m5 [expr {$channel_b - 0.8}] [expr {$y - 0.5}] $channel_b [expr {$y + 0.5}]
-stack $channel_b $y 4 5
-set y_p0_jog [expr {$array_bottom - 2.0}]
-set x_p0 [expr {$ax + 41.0}]
-vwire m4 $channel_b $y $y_p0_jog 0.4
-hwire m4 $x_p0 $channel_b $y_p0_jog 0.4
-vwire m4 $x_p0 $y_p0_jog $y_pbar 0.4
 
 # Dummies tied to the guard ring, both plates
 foreach {row column side} {0 0 -1  0 4 1  4 0 -1  4 4 1} {
@@ -228,29 +319,57 @@ foreach {row column side} {0 0 -1  0 4 1  4 0 -1  4 4 1} {
 # ----------------------------------------------------------------------------
 # Array escapes
 # ----------------------------------------------------------------------------
-# sum from the top plates
-set x_sum_escape [ux 1]
-set y_sum_via [expr {$array_bottom - 2.0}]
-vwire m6 $x_sum_escape [expr {[uy 0] - $top_half + 0.5}] [expr {$y_sum_via - 1.0}] 2.0
-stack $x_sum_escape $y_sum_via 4 6
-vwire m4 $x_sum_escape $y_sum_via $y_sum 0.4
-stack $x_sum_escape $y_sum 3 4
+# sum: from the lower stub of unit (1, 0) along the bottom gap, over the
+# shield, to a riser left of the tracks, down to the sum track on Metal1.
+set x_sum_riser [expr {$ax + 3.0}]
+set y_sum_arm   [expr {[uy 0] - $pitch / 2.0}]
+hwire m6 [expr {$x_sum_riser - 1.0}] [expr {[ux 1] + 1.0}] $y_sum_arm 2.0
+vwire m6 $x_sum_riser $y_sum $y_sum_arm 2.0
+stack $x_sum_riser $y_sum 1 6
 
-# p2 from its lower row
-set x_p2 [ux 3]
-set y_p2_via [expr {$array_bottom - 1.5}]
-vwire m5 $x_p2 [expr {$array_bottom + 0.5}] [expr {$y_p2_via - 0.5}] 1.0
-stack $x_p2 $y_p2_via 4 5
-vwire m4 $x_p2 $y_p2_via $y_pbar 0.4
-
-# p1 down channel A
-set y_p1_via [expr {$array_bottom - 1.0}]
-stack $channel_a $y_p1_via 3 4
-vwire m4 $channel_a $y_p1_via $y_pbar 0.4
-
-set escape(p0) $x_p0
-set escape(p1) $channel_a
-set escape(p2) $x_p2
+# Collection bars on Metal1, with grounded Metal1 and Metal2 lines between
+# them and below them, tied to the ring at both ends. Where a track or drop passes over
+# a bar or the sum track that is not its own, a grounded Metal2 patch joins
+# the lines on either side and lies between them.
+set escape(p0) [expr {$ax + 35.0}]
+set escape(p1) [expr {$ax + 19.5}]
+set escape(p2) [expr {$ax + 54.0}]
+foreach group {p0 p1 p2} {
+    set left  $escape($group)
+    set right $escape($group)
+    foreach name [array names bar_from $group,*] {
+        set x [lindex [split $name ,] 1]
+        set left  [expr {min($left, $x)}]
+        set right [expr {max($right, $x)}]
+    }
+    set bar_span($group) [list [expr {$left - 0.3}] [expr {$right + 0.3}]]
+    hwire m1 {*}$bar_span($group) $y_bar($group) 0.4
+    # drop to the group's bar in the switch row
+    stack $escape($group) $y_bar($group) 1 3
+    vwire m3 $escape($group) $y_pbar $y_bar($group) 0.4
+}
+proc patch_crossings {x group y_low} {
+    global bar_span y_bar
+    foreach other {p0 p1 p2} {
+        if {$other eq $group} continue
+        lassign $bar_span($other) x1 x2
+        if {$x > $x1 - 1.5 && $x < $x2 + 1.5 && $y_bar($other) > $y_low} {
+            rect m2 [expr {$x - 1.2}] [expr {$y_bar($other) - 1.0}] [expr {$x + 1.2}] [expr {$y_bar($other) + 1.0}]
+        }
+    }
+}
+foreach key [array names track_top] {
+    patch_crossings $key $track_group($key) $y_bar($track_group($key))
+}
+foreach group {p0 p1 p2} {
+    patch_crossings $escape($group) $group $y_pbar
+}
+foreach y $y_bar_shields {
+    hwire m1 [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $y 0.3
+    hwire m2 [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $y 0.3
+    stack [expr {$ring_left + 0.5}] $y 1 2
+    stack [expr {$ring_right - 0.5}] $y 1 2
+}
 
 # ----------------------------------------------------------------------------
 # Switch row
@@ -311,8 +430,8 @@ foreach {name type finger fingers length xc gate group bypass} $switches {
             set y_via [expr {$contact_top - 0.18}]
             rect m1 [expr {$xr - 0.13}] [expr {$y_via - 0.18}] $xs [expr {$y_via + 0.18}]
             via1_pad $xr $y_via
-            vwire m2 $xr $y_via $y_sum 0.26
-            stack $xr $y_sum 2 3
+            vwire m2 $xr $y_via [expr {$y_sum + 0.25}] 0.26
+            via1_pad $xr $y_sum
             set sum_right [expr {max($sum_right, $xr)}]
         } else {
             set y_via [expr {$contact_top - 0.18}]
@@ -353,13 +472,21 @@ foreach {name type finger fingers length xc gate group bypass} $switches {
 # pK bars, one a group
 foreach group {p0 p1 p2} {
     hwire m2 [expr {$bar_left($group) - 0.13}] [expr {$bar_right($group) + 0.13}] $y_pbar 0.26
-    stack $escape($group) $y_pbar 2 4
+    stack $escape($group) $y_pbar 2 3
 }
 
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
-hwire m3 $pin_left [expr {$sum_right + 0.2}] $y_sum 0.4
+set x_sum_pin [expr {$ring_left + 1.5}]
+hwire m1 $x_sum_pin [expr {$sum_right + 0.2}] $y_sum 0.4
+# Drops of p0 and p1 pass over the sum track under a grounded patch joined to
+# the lowest Metal2 line.
+foreach group {p0 p1 p2} {
+    if {$escape($group) < $sum_right + 1.5} {
+        rect m2 [expr {$escape($group) - 1.2}] [expr {$y_sum - 1.0}] [expr {$escape($group) + 1.2}] [lindex $y_bar_shields 0]
+    }
+}
 foreach control $control_names {
     hwire m3 $pin_left [expr {$ax + 57.0}] $y_ctl($control) 0.4
 }
@@ -392,7 +519,7 @@ hwire m1 $ring_left $ring_right $y_ptap 0.5
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-port_label sum  m3 [expr {$pin_left + 0.2}] $y_sum
+port_label sum  m1 [expr {$x_sum_pin + 0.2}] $y_sum
 port_label out  m2 [expr {$out_end - 0.2}] $y_out
 foreach control $control_names {
     port_label $control m3 [expr {$pin_left + 0.2}] $y_ctl($control)

@@ -5,6 +5,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl
 
 set root [pwd]
+
+# The folder is emptied first, so no cell of an earlier run is loaded again.
+file delete -force build/layout/ota
 file mkdir build/layout/ota
 cd build/layout/ota
 drc off
