@@ -57,7 +57,10 @@ switch were drawn, simulated those two blocks from their extracted layouts
 and the rest from the schematic. The feedback bank was schematic in every
 run. The three drawn blocks' own benches (ota_gain, tg_rst_ron and
 cf_bank_coupling, from signoff/sweeps/CELL.toml) were run at each crossing
-on their extracted layouts, one at a time, after the other runs.
+on their extracted layouts, one at a time, after the other runs. When the
+bank was redrawn (design note 19), its bench alone was run again at each
+crossing on the new layout (signoff sim signoff/sweeps/cf_bank.toml
+cf_bank_coupling, 2026-12-23, 20:38 UTC); the other benches were not.
 
 3. Results
 ----------
@@ -127,11 +130,21 @@ temperatures where a bench runs at both.
      - 107
      - 145
      - 151
-   * - cf_bank coupling_ff (1)
+   * - cf_bank coupling_ff, first bank (1)
      - 0.397
      - 0.397
      - 0.397
      - 0.397
+   * - cf_bank coupling_ff, redrawn bank (1)
+     - 0.382
+     - 0.383
+     - 0.383
+     - 0.383
+   * - cf_bank ratio_error_pct, redrawn bank (0.3)
+     - 0.220
+     - 0.209
+     - 0.240
+     - 0.189
 
 The reference bench also shows the range logic and the comparators at each
 crossing: in its twelve autoranged conversions every range step went the way

@@ -328,9 +328,9 @@ vwire m6 $x_sum_riser $y_sum $y_sum_arm 2.0
 stack $x_sum_riser $y_sum 1 6
 
 # Collection bars on Metal1, with grounded Metal1 and Metal2 lines between
-# them and below them, tied to the ring at both ends. Where a track or drop passes over
-# a bar or the sum track that is not its own, a grounded Metal2 patch joins
-# the lines on either side and lies between them.
+# them and below them, tied to the ring at both ends. Where a track or drop
+# passes over a bar that is not its own, a grounded Metal2 patch joins the
+# lines on either side and lies between them.
 set escape(p0) [expr {$ax + 35.0}]
 set escape(p1) [expr {$ax + 19.5}]
 set escape(p2) [expr {$ax + 54.0}]

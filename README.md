@@ -35,52 +35,56 @@ wire loads and junction areas on every device. Rows that are not met, or not
 built, are listed in signoff/pending and shown as such.
 
 Run: `.ci/run` (`make test`, then `signoff run` on every configuration) on a
-clean clone of commit 1b647d6 with an empty HOME, 2026-12-23 at 14:12 UTC.
-The ramp took 76 minutes of CPU a corner, and the whole run 83 minutes on
-8 cores. The run ended with SIGNOFF FAIL for havcap, because the function
-rows, missed as below, were not yet on the pending list; they are now. The
-ota, tg_rst and cf_bank configurations ended with SIGNOFF PASS. "open" means
-the row is on the pending list.
+clean clone of commit 1ba3b17 with an empty HOME, started 2026-12-23 at
+20:35 UTC. It ended with SIGNOFF OPEN for havcap, every failed row being on
+the pending list, and SIGNOFF PASS for the ota, tg_rst and cf_bank
+configurations. The ramp took 77 to 81 minutes a corner and the whole run
+87 minutes on 8 cores. "open" means the row is on the pending list. The
+margin is the limit less the worst figure, in the row's unit.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typical (ramp, wrong conversions) | 0 | 15 of 203 | | | open |
-| function (ramp, wrong conversions) | 0 | 15 of 203 | 0 of 203 | 61 of 203 | open |
-| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.20 / 2.49 | 2.49 / 2.79 | 1.92 / 2.18 | met |
-| stray, 1 pF range | 0.25 % | 0.0054 | 0.0043 | 0.0058 | met |
-| INL, 1 pF range | 0.1 % FS | 0.0008 | 0.0004 | 0.0013 | met |
-| leakage droop at 125 C | 5 mV | 1.64 | 1.27 | 2.27 | met |
-| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 0.16 | 0.11 | 0.13 | met |
-| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.158 / 0.215 | 0.160 / 0.218 | 0.158 / 0.213 | met |
-| power at typical | 2.5 mW | 1.347 | | | met |
-| stability, smallest phase margin | 60 deg | 77.8 | 78.1 | 77.0 | met |
-| startup, bias within 5% after the ramp | 20 us | 0 | 0 | 0 | met |
-| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.020 | 0.012 | 0.021 | met |
-| shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.181 | 0.141 | met |
-| sum_vout_coupling (project row), extracted | 1 fF | 0.399 | 0.399 | 0.399 | met |
-| model agreement, model INL | 0.2 / 0.05 % FS | model not built | | | open |
-| logic bench, reset test, flow slack and DRC | 0 | not built | | | open |
+| Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
+|---|---|---|---|---|---|---|
+| function_typical (ramp, wrong conversions) | 0 | 0 of 203 | | | see below | met |
+| function (ramp, wrong conversions) | 0 | 0 of 203 | 0 of 203 | 0 of 203 | see below | met |
+| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.29 / 2.59 | 2.59 / 2.90 | 2.00 / 2.27 | 1.10 us | met |
+| stray, 1 pF range | 0.25 % | 0.0055 | 0.0043 | 0.0058 | 0.244 % | met |
+| INL, 1 pF range | 0.1 % FS | 0.0008 | 0.0005 | 0.0013 | 0.099 % FS | met |
+| leakage droop at 125 C | 5 mV | 1.64 | 1.27 | 2.28 | 2.72 mV | met |
+| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 0.16 | 0.11 | 0.13 | 9.84 mV | met |
+| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.160 / 0.217 | 0.162 / 0.220 | 0.159 / 0.215 | 0.080 fF | met |
+| power at typical | 2.5 mW | 1.347 | | | 1.15 mW | met |
+| stability, smallest phase margin | 60 deg | 77.5 | 77.8 | 76.6 | 16.6 deg | met |
+| startup, bias within 5% after the ramp | 20 us | 0 | 0 | 0 | 20 us | met |
+| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.019 | 0.011 | 0.020 | 0.48 mV | met |
+| shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.181 | 0.141 | 0.12 V | met |
+| sum_vout_coupling (project row), extracted | 1 fF | 0.385 | 0.385 | 0.385 | 0.61 fF | met |
+| model agreement, model INL | 0.2 / 0.05 % FS | model not built | | | | open |
+| logic bench, reset test, flow slack and DRC | 0 | not built | | | | open |
 
-Every wrong conversion of the ramp is a reading 1.0 to 1.5% of full scale
-above its ideal value on the 4 pF range. The bank's plate wiring adds about
-2% to the one-unit group from which the unit is measured and about 0.8% to
-the 16-unit group, so the range ratios are no longer exactly 1:4:16
-(Design notes, note 19). In the earlier runs on the schematic the ramp had
-no wrong conversion at any corner. The offset figure fell from 6.25 mV in
-the first circuit to 0.16 mV here. The vcm step after reset, removed in this
-design (Design notes, note 14), is the likely cause; no run separated it
-from the other changes.
-The drawn blocks' own rows, from the same run, are in section 4.
+Every conversion of the ramp read within 1% of full scale of
+Vp(Cx - Cref)/(N Cu). Worked from each corner's ramp_readings.csv and Cu
+with the ramp's own formula, the largest reading errors were 0.89 mV at tt,
+0.94 mV at slow_cold and 2.09 mV at fast_hot, against 10 mV. In the run of
+14:12 UTC the same day the ramp missed by up to 1.5% of full scale on the
+4 pF range, because the bank's plate wiring put its range ratios 1.2 to
+1.5% off 1:4:16. The bank has since been redrawn with every unit in the same
+wiring (Design notes, note 19). The offset figure fell from 6.25 mV in the
+first circuit to 0.16 mV. The vcm step after reset, removed in this design
+(Design notes, note 14), is the likely cause; no run separated it from the
+other changes. The drawn blocks' own rows, from the same run, are in
+section 4.
 
 The startup bench also prints the first reading within 1% of full scale,
 8.7 us after rst_n at every corner, and the vref current while dvdd is
 absent, 13.4 to 15.8 uA, the ladder's own current, with a peak of 77 uA
 while avdd ramps (slow_cold).
 
-The curve below is the ramp at tt from the run of 2026-12-23 at 07:24 UTC,
-on the schematic: the reading of each conversion and the feedback capacitor
-against Cx - Cref, rising and falling (doc/ramp_tt.png, made by
-`python3 -m havcap.plots` from the run's ramp_readings.csv).
+The curve below is the ramp at tt with the amplifier, reset switch and bank
+extracted (`signoff sim signoff/havcap.toml ramp --corner tt`, 2026-12-23,
+18:43 UTC, on the layout of this commit): the reading of each conversion and
+the feedback capacitor against Cx - Cref, rising and falling
+(doc/ramp_tt.png, made by `python3 -m havcap.plots` from the run's
+ramp_readings.csv).
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -146,16 +150,17 @@ extracted netlist (capacitance only) in every bench.
 |---|---|---|---|---|---|
 | ota | input pair as a common-centroid quad (A B / B A) with dummies, mirror pairs side by side, Crst as two halves within the kit's largest MIM | DC gain at mid-swing, 90 dB or more | 105.4 | 107.1 | 101.6 |
 | tg_rst | sum devices on the left, clamp in the middle, out devices on the right, sum and out wires never side by side | on-resistance, 300 ohm or less (also held at ss, 3.0 V, 125 C: 256) | 136 | 145 | 151 |
-| cf_bank | 21 units in a 5 by 5 common-centroid array with four dummy corners, switches in a row on one side | coupling from out to sum with every group off, 1 fF or less | 0.397 | 0.397 | 0.397 |
+| cf_bank | 21 units in a 5 by 5 common-centroid array with four dummy corners, every unit ringed by a grounded shield, with four sum arms and one tab, bottom-plate tracks roofed and flanked by ground, switches in a row on one side | coupling from out to sum with every group off, 1 fF or less | 0.383 | 0.383 | 0.383 |
+| cf_bank | (as above) | range_ratio: larger error of the 1 and 4 pF ranges against 4 and 16 units of the 0.25 pF range, 0.3% or less | 0.208 | 0.203 | 0.230 |
 
 These figures are from each block's extracted layout in its own
 configuration, in the same clean-clone run as section 1. Each block passes
 the kit's DRC deck with no violation and matches its schematic in LVS. The
-areas are 39,348 um2 (ota), 491 um2 (tg_rst) and 10,481 um2 (cf_bank). The
+areas are 39,348 um2 (ota), 491 um2 (tg_rst) and 14,121 um2 (cf_bank). The
 same run planted the two faults of tests/faults/ in copies of the project,
 and both were caught: a bias resistor drawn twice as long missed the
-settling row (4.0 to 6.2 us), and a sum wire routed beside the out riser of
-the reset switch missed sum_vout_coupling.
+settling row (4.2 to 6.5 us), and a sum wire routed beside the out riser of
+the reset switch missed sum_vout_coupling (3.69 fF).
 
 ![ota](doc/ota_layout.png)
 ![tg_rst](doc/tg_rst_layout.png)
@@ -168,7 +173,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make demo    # builds the logic and layouts, runs the ramp at typical, plots reading and range
     make test    # pytest, then signoff run on every configuration in signoff/
 
-`make demo` writes build/demo/ramp_tt.png and takes about 80 minutes, because
+`make demo` writes build/demo/ramp_tt.png and takes about 85 minutes, because
 the ramp keeps the solver's trtol at 1 (Design notes, note 13).
 `make test` runs the measurement and logic tests and then `signoff run` on
 signoff/havcap.toml and on the three drawn blocks' configurations. The main
