@@ -69,10 +69,10 @@ ac lin 1 $&fmeas $&fmeas
 let c2_ff = 1e15 * imag(i(vsum) / v(out)) / (2 * pi * $&fmeas)
 echo "c2_ff = $&c2_ff"
 
-* Each plot keeps its own vectors, so the earlier figures are held in
-* variables.
-* Range ratio, the larger error of the two: each range against its count of
-* the unit measured on the 0.25 pF range, as the ramp judges its readings.
+* range ratio
+* Each range is held against its count of the unit measured on the 0.25 pF
+* range, as the ramp judges its readings. Each plot keeps its own vectors, so
+* the earlier figures come from variables.
 let err1 = abs($c1_value / (4 * $c0_value) - 1)
 let err2 = abs(c2_ff / (16 * $c0_value) - 1)
 let ratio_error_pct = 50 * (err1 + err2 + abs(err1 - err2))
