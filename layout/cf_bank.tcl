@@ -219,7 +219,6 @@ set tabs [list \
     2 4 l p2 [expr {[ux 1] + $pitch / 2.0}] \
     2 0 b p2 {} ]
 
-set roof_holes {}
 foreach {column row side group line} $tabs {
     if {$side eq "b"} {
         set xt [expr {[ux $column] + 3.0}]
@@ -232,7 +231,6 @@ foreach {column row side group line} $tabs {
         rect m5 [expr {[ux $column] + $sign * ($plate - 0.5)}] [expr {$yt - 0.4}] [expr {$xt + $sign * 0.28}] [expr {$yt + 0.4}]
     }
     if {$line eq ""} {set line $xt}
-    lappend roof_holes $xt $yt
     set key [format %.3f $line]
     if {![info exists track_top($key)]} {
         set track_top($key) $yt
@@ -244,7 +242,8 @@ foreach {column row side group line} $tabs {
 }
 
 # Holes in the roofs around each tab's via stack
-foreach {xt yt} $roof_holes {
+foreach name [array names tab_stack] {
+    lassign [split $name ,] xt yt
     box values [grid [expr {$xt - 0.6}]]um [grid [expr {$yt - 0.6}]]um [grid [expr {$xt + 0.6}]]um [grid [expr {$yt + 0.6}]]um
     erase m4
 }
@@ -271,7 +270,6 @@ foreach key [array names track_top] {
     set group $track_group($key)
     vwire m3 $key [expr {$track_top($key) + 0.2}] [expr {$y_bar($group) - 0.3}] 0.4
     stack $key $y_bar($group) 1 3
-    set bar_from($group,$key) 1
 }
 
 # Grounded Metal3 lines on both sides of every track, shared where two tracks
@@ -337,10 +335,10 @@ set escape(p2) [expr {$ax + 54.0}]
 foreach group {p0 p1 p2} {
     set left  $escape($group)
     set right $escape($group)
-    foreach name [array names bar_from $group,*] {
-        set x [lindex [split $name ,] 1]
-        set left  [expr {min($left, $x)}]
-        set right [expr {max($right, $x)}]
+    foreach key [array names track_group] {
+        if {$track_group($key) ne $group} continue
+        set left  [expr {min($left, $key)}]
+        set right [expr {max($right, $key)}]
     }
     set bar_span($group) [list [expr {$left - 0.3}] [expr {$right + 0.3}]]
     hwire m1 {*}$bar_span($group) $y_bar($group) 0.4
