@@ -41,7 +41,16 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
 	test -f $@ || (cat build/layout/$*.log; exit 1)
 
-layout: $(LAYOUTS)
+# The benches simulate the amplifier with its fingers merged. Extract with
+# merged set empty, or signoff writes back the merged netlist in place of
+# Magic's, and keep its logs out of build/signoff/ota, which it empties.
+OTA_MERGED = build/extracted/ota_merged.spice
+
+$(OTA_MERGED): build/layout/ota.gds cells/ota.spice signoff/ota.toml havcap/merge_extracted.py
+	$(SIGNOFF) extract -D merged= --out build/extracted/ota_magic signoff/ota.toml ota
+	$(PYTHON) -m havcap.merge_extracted build/extracted/ota.spice $@
+
+layout: $(LAYOUTS) $(OTA_MERGED)
 
 # The layout pictures in doc/ are committed; this target remakes them.
 layout-plots: $(LAYOUTS)

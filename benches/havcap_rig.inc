@@ -19,12 +19,12 @@ abridge_in [clk rst_n hi lo fix fix_range0 fix_range1]
 
 * Verilator lists a vector's bits most significant first.
 alogic [d_fix1 d_fix0 d_fix d_lo d_hi d_rst_n d_clk]
-+ [d_range1 d_range0 d_smps d_smpr d_fast d_cmp d_cth d_cs d_sel2 d_sel1 d_sel0 d_exc_b d_exc_a d_rst]
++ [d_track d_range1 d_range0 d_smps d_smpr d_fast d_cmp d_cth d_cs d_sel2 d_sel1 d_sel0 d_exc_b d_exc_a d_rst]
 + range_logic
 .model range_logic d_cosim simulation="$ROOT/build/logic/havcap_cosim.so"
 
-abridge_out [d_rst d_exc_a d_exc_b d_sel0 d_sel1 d_sel2 d_cs d_cth d_cmp d_fast d_smpr d_smps d_range0 d_range1]
-+ [l_rst l_exc_a l_exc_b l_sel0 l_sel1 l_sel2 l_cs l_cth l_cmp l_fast smpr smps range0 range1] from_logic
+abridge_out [d_rst d_exc_a d_exc_b d_sel0 d_sel1 d_sel2 d_cs d_cth d_cmp d_fast d_track d_smpr d_smps d_range0 d_range1]
++ [l_rst l_exc_a l_exc_b l_sel0 l_sel1 l_sel2 l_cs l_cth l_cmp l_fast l_track smpr smps range0 range1] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * control buffers
@@ -38,9 +38,10 @@ xbuf_cs    cs    l_cs    dvdd 0 sg13g2_buf_1
 xbuf_cth   cth   l_cth   dvdd 0 sg13g2_buf_1
 xbuf_cmp   cmp   l_cmp   dvdd 0 sg13g2_buf_1
 xbuf_fast  fast  l_fast  dvdd 0 sg13g2_buf_1
+xbuf_track track l_track dvdd 0 sg13g2_buf_1
 
 xcore avdd 0 dvdd vref cx_drv cr_drv sum vout
-+ rst exc_a exc_b sel0 sel1 sel2 cs cth cmp fast hi lo havcap_core
++ rst exc_a exc_b sel0 sel1 sel2 cs cth cmp fast track hi lo havcap_core
 
 * pads, sensor leads and output load
 cpad_cx   cx_drv 0 1p

@@ -29,9 +29,11 @@ xbuf_cs    cs    high dvdd 0 sg13g2_buf_1
 xbuf_cth   cth   0    dvdd 0 sg13g2_buf_1
 xbuf_cmp   cmp   0    dvdd 0 sg13g2_buf_1
 xbuf_fast  fast  0    dvdd 0 sg13g2_buf_1
+* The hold stays closed, which overstates vcm noise, as the held vcm is constant between samples.
+xbuf_track track high dvdd 0 sg13g2_buf_1
 
 xcore avdd 0 dvdd vref cx_drv cr_drv sum vout
-+ rst exc_a exc_b sel0 sel1 sel2 cs cth cmp fast hi lo havcap_core
++ rst exc_a exc_b sel0 sel1 sel2 cs cth cmp fast track hi lo havcap_core
 
 * sensor, leads and load
 rlead_cx  cx_drv cx_plate  30

@@ -29,8 +29,8 @@ cstray    sum_plate 0 {stray}
 .option method=gear reltol=1e-3
 .control
 set filetype=binary
-save v(vout) v(cx_plate) v(smpr)
+save v(vout) v(cx_plate)
 tran 5n $&tstop uic
-write settle.raw v(vout) v(cx_plate) v(smpr)
+write settle.raw v(vout) v(cx_plate)
 .endc
 .end

@@ -13,6 +13,8 @@
 .param cx_val    = {cref_val + 0.5 * 1p / 1.2}
 .param stray     = 5p
 .param tstop     = {t_release + 2*tclk + 6*tconv}
+.param t_first   = 6u
+.param t_settled = 4u
 
 * supplies: avdd ramps first, dvdd stays absent until t_dvdd
 vavdd   avdd_src 0 pwl(0 0 {t_ramp} {vdd})
@@ -57,6 +59,8 @@ vunit_out  unit_out 0 pwl(0 1.5 12u 1.5 13u 2.5)
 
 .csparam tstop = {tstop}
 .csparam t_dvdd = {t_dvdd}
+.csparam t_first = {t_first}
+.csparam t_settled = {t_settled}
 .option method=gear reltol=1e-3
 .control
 set filetype=binary
@@ -80,5 +84,17 @@ echo "vref_ua_no_dvdd = $&vref_ua" >> startup_values.txt
 echo "exc_drive_peak_v = $&drive_peak" >> startup_values.txt
 echo "vref_peak_ua_no_dvdd = $&vref_peak_ua" >> startup_values.txt
 write startup.raw v(vout) v(smpr) v(smps) v(range0) v(range1) i(vprobe_ibn) i(vprobe_ibp)
+
+* vref first
+* A second power-up with avdd and dvdd held at zero. The reference current
+* includes the probe ladder's, since it sits on the same vref.
+alter @vavdd[pwl] = [ 0 0 10u 0 ]
+alter @vdvdd[pwl] = [ 0 0 40u 0 ]
+alter @vunit_sum[dc] = 0
+alter @vunit_out[pwl] = [ 0 0 13u 0 ]
+tran 20n $&t_first uic
+meas tran vref_first_a avg i(vvref) from=$&t_settled to=$&t_first
+let vref_first_ua = -vref_first_a * 1e6
+echo "vref_first_ua = $&vref_first_ua" >> startup_values.txt
 .endc
 .end

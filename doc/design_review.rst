@@ -13,7 +13,9 @@ concrete cases through the plan at the worst corners, and the second reread the
 plan and the bench definitions. Findings 12 to 20 come from a later review of
 the first built circuit, which worked each failing case through the benches
 again before it was recorded. Findings 21 and 22 came from the crossings and
-from the first sign-off run with the blocks extracted. The table below lists every finding that held, its
+from the first sign-off run with the blocks extracted. Findings 23 to 29 come
+from a review of the drawn core, which ran each failing case before it was
+recorded. The table below lists every finding that held, its
 failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -203,3 +205,75 @@ failing case, its severity, the fix and the test or run that covers it.
        and every track roofed (design note 19). Ratios 0.20 to 0.23% off
        1:4:16.
      - cf_bank configuration, row range_ratio; ramp bench (function rows).
+   * - 23
+     - avdd ripple reached the reading through vcm, which sat on the
+       amplifier's + input through a 4.4 kHz filter and was multiplied by the
+       noise gain of about 57 on the 0.25 pF range. AC on avdd at tt and
+       125 C, weighted by the two samples: 0.38, 0.59, 0.61 and 0.45 fF of
+       input per mV of ripple at 3.2, 10, 22 and 100 kHz.
+     - Serious
+     - vcm_hold holds vcm on the + input from slot 3, while the integrator is
+       still in reset, to slot 29. The hold's dummy is long enough that avdd
+       reaches the held node in the same share as it reaches sum through the
+       reset switch's dummy (design note 22).
+     - supply_rejection, a row of the project's own (ripple bench, 1 kHz to
+       1 MHz, -40 and 125 C, every corner); leak, noise and offset rows.
+   * - 24
+     - Magic extracts the amplifier as 136 PSP instances, one a finger,
+       against 25 in its schematic, which cost about a quarter of the ramp's
+       77 to 82 minutes a corner.
+     - Lesser
+     - The amplifier is simulated from a netlist with parallel fingers
+       merged, series rppd joined and shorted dummies dropped
+       (havcap/merge_extracted.py, design note 21).
+     - ota configuration (gain unchanged to 0.001 dB); the ramp's CPU time
+       in the sign-off run.
+   * - 25
+     - Only the array's four corners carry dummies, so 12 of the 16 units of
+       the 4 pF group face the bank's edge. A one-sided etch bias of 10 nm
+       moves the 4 pF range by about 0.06% against the others, and
+       extraction cannot see it.
+     - Lesser
+     - Open, for the next layout work: a full ring of dummy units tied to
+       avss, or dummy plates at the same gap.
+     - range_ratio row of the cf_bank configuration, once redrawn.
+   * - 26
+     - strobe_hold was measured on the settle bench, whose clock runs four
+       times slow, so the reset level had 8.75 us to settle instead of
+       2.19 us.
+     - Lesser
+     - strobe_hold is taken from the pedestal bench at the 3.2 MHz clock,
+       conversions 0 to 9 on the 0.25 pF range.
+     - strobe_hold row, every corner.
+   * - 27
+     - With avdd at 0 and vref at 1.2 V, the p+ of the vref-side excitation
+       gates' PMOS forward-biases into its n-well on avdd, and vref supplies
+       about 1 mA into the unpowered supply.
+     - Lesser
+     - The power-up order is stated with the ports: vref must not rise more
+       than 0.3 V above avdd. The circuit is unchanged.
+     - startup bench (vref_first_ua, printed, no row).
+   * - 28
+     - The input quad's dummy fingers stand 3.4 um from the last active
+       finger, facing the edge of each half's own ring, so they do not act
+       as dummies. Matching holds only because the four halves are
+       identical cells with mirrored surroundings.
+     - Lesser
+     - Open, for the next layout work: two dummy end fingers on each half's
+       own active area, tied to tail.
+     - offset row on the redrawn amplifier.
+   * - 29
+     - The reset level stepped away when the reset switch opened: 76 mV on
+       the 1 pF range at tt, and on the 0.25 pF range an alternation between
+       -0.51 and +1.24 V at fast_hot from one conversion to the next, with
+       conversion 0 at the top of the output's swing. The comparators'
+       sampling capacitors joined vout on that same edge, and every dummy
+       (reset switch and the amplifier's reset-mode switch) turned on before
+       its switch turned off.
+     - Serious
+     - cs starts one slot after the reset switch opens. rst_driver gives the
+       reset switch and the amplifier's reset mode one gate signal and a
+       complement taken from it, so the dummies turn on after the switches
+       turn off (design note 23).
+     - pedestal row (every range) and fine_zero row (0.25 pF range),
+       conversions 0 to 9, every corner.

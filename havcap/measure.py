@@ -24,6 +24,19 @@ def readings(time, vout, smpr, smps, level):
             for t_reset, t_signal in strobe_pairs(time, smpr, smps, level)]
 
 
+def reset_steps(time, vout, rst, smpr, level):
+    """Step of vout from each reset opening (rst fall) to the smpr fall after it."""
+    openings = crossings(time, rst, level, -1)
+    strobes = crossings(time, smpr, level, -1)
+    steps = []
+    for t_reset in strobes:
+        earlier = openings[openings < t_reset]
+        if earlier.size:
+            start, end = sample(time, vout, [earlier[-1], t_reset])
+            steps.append(float(end - start))
+    return steps
+
+
 def settle_time(time, vout, t_step, fit_from=8e-6, fit_to=16e-6, band=1e-3):
     """Time after t_step from which vout stays within band of a line fitted over the window."""
     time = np.asarray(time, dtype=float)
@@ -137,3 +150,51 @@ def phase_margin(frequency, gain):
     log_f = np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index]))
     crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
     return float(np.exp(log_f)), float(180.0 + crossing_phase)
+
+
+def two_sample_weight(frequency, interval):
+    """Gain of the difference of two samples interval apart for a tone at frequency."""
+    return 2.0 * np.abs(np.sin(np.pi * np.asarray(frequency, dtype=float) * interval))
+
+
+def _supply_sweep(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.size < 2:
+        raise ValueError("frequency and gain must be equal arrays of two points or more")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("frequency must be positive and rise")
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("supply gain must be finite")
+    return frequency, np.abs(gain)
+
+
+def worst_supply_gain(frequency, gain, interval, low, high, per_decade=20):
+    """(frequency, weighted |gain|) of the worst point from low to high.
+
+    gain is vout/avdd from an AC run, weighted by two_sample_weight. The sweep
+    must cover the band with per_decade points a decade or more.
+    """
+    frequency, magnitude = _supply_sweep(frequency, gain)
+    tolerance = 1e-6
+    if frequency[0] > low * (1 + tolerance) or frequency[-1] < high * (1 - tolerance):
+        raise ValueError(f"sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz "
+                         f"misses {low:.4g} to {high:.4g} Hz")
+    band = (frequency >= low * (1 - tolerance)) & (frequency <= high * (1 + tolerance))
+    steps = np.diff(np.log10(frequency[band]))
+    if steps.size == 0 or steps.max() > 1.0 / per_decade * (1 + tolerance):
+        raise ValueError(f"fewer than {per_decade} points a decade in the band")
+    weighted = magnitude[band] * two_sample_weight(frequency[band], interval)
+    worst = int(np.argmax(weighted))
+    return float(frequency[band][worst]), float(weighted[worst])
+
+
+def supply_gain_at(frequency, gain, interval, point):
+    """Weighted |gain| at one frequency, |gain| interpolated on log scales."""
+    frequency, magnitude = _supply_sweep(frequency, gain)
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ValueError(f"{point:.4g} Hz lies outside the sweep")
+    if np.any(magnitude <= 0):
+        raise ValueError("supply gain must be non-zero for log interpolation")
+    value = np.exp(np.interp(np.log(point), np.log(frequency), np.log(magnitude)))
+    return float(value * two_sample_weight(point, interval))

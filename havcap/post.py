@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ramp
-from .signals import crossings
+from .signals import crossings, sample
 from .raw import read_raw, vector
 
 RAMP_CONVERSIONS = 203
@@ -72,9 +72,6 @@ def step_times(time, plate):
     return crossings(time, plate, REFERENCE_VOLTS / 2, -1)
 
 
-STROBE_LAG = 20e-9
-
-
 def settle_figures(folder):
     data, time = transient(folder, "settle.raw")
     steps = step_times(time, vector(data, "cx_plate"))
@@ -84,14 +81,6 @@ def settle_figures(folder):
     vout = vector(data, "vout")
     seconds = measure.settle_time(time, vout, steps[-1])
     print(f"settle_us = {seconds * 1e6:.4f}")
-
-    # An ADC strobe that lags smpr by 20 ns must see the same reset level.
-    strobes = crossings(time, vector(data, "smpr"), logic_level(), -1)
-    strobes = strobes[strobes < steps[-1]]
-    if strobes.size == 0:
-        raise SystemExit("settle: no smpr strobe before the step")
-    before, after = np.interp([strobes[-1], strobes[-1] + STROBE_LAG], time, vout)
-    print(f"strobe_hold_mv = {abs(after - before) * 1e3:.4f}")
 
 
 def reading_list(folder, name, count):
@@ -133,6 +122,33 @@ def offset_figures(folder):
     print(f"zero_mv = {value * 1e3:.4f}")
 
 
+PEDESTAL_CONVERSIONS = 10
+STROBE_LAG = 20e-9
+
+
+def pedestal_figures(folder):
+    data, time = transient(folder, "pedestal.raw")
+    level = logic_level()
+    vout = vector(data, "vout")
+    steps = measure.reset_steps(time, vout, vector(data, "xrig.rst"), vector(data, "smpr"), level)
+    values = measure.readings(time, vout, vector(data, "smpr"), vector(data, "smps"), level)
+    if len(steps) < PEDESTAL_CONVERSIONS or len(values) < PEDESTAL_CONVERSIONS:
+        raise SystemExit(f"pedestal: {len(steps)} resets and {len(values)} readings, "
+                         f"{PEDESTAL_CONVERSIONS} expected")
+    steps = steps[:PEDESTAL_CONVERSIONS]
+    values = values[:PEDESTAL_CONVERSIONS]
+    for number, (step, value) in enumerate(zip(steps, values)):
+        print(f"conversion {number}: step {step * 1e3:+.3f} mV, reading {value * 1e3:+.4f} mV")
+    print(f"pedestal_mv = {max(abs(step) for step in steps) * 1e3:.4f}")
+    print(f"zero_mv = {max(abs(value) for value in values) * 1e3:.4f}")
+
+    # An ADC strobe that lags smpr by 20 ns must see the same reset level.
+    strobes = crossings(time, vector(data, "smpr"), level, -1)[:PEDESTAL_CONVERSIONS]
+    before = sample(time, vout, strobes)
+    after = sample(time, vout, strobes + STROBE_LAG)
+    print(f"strobe_hold_mv = {np.max(np.abs(after - before)) * 1e3:.4f}")
+
+
 NOISE_INTERVAL = 15 * 312.5e-9
 OPERATING_POINT_LIMIT = 0.1
 
@@ -172,6 +188,31 @@ def read_table(path):
     return {name: rows[:, column] for column, name in enumerate(names)}
 
 
+RIPPLE_LOW = 1e3
+RIPPLE_HIGH = 1e6
+RIPPLE_POINT = 22e3
+FARAD_PER_VOLT_TO_FF_PER_MV = 1e12
+
+
+def ripple_figures(folder):
+    operating_point(folder / "ripple_op.txt")
+    unit = read_values(folder / "ripple_unit.txt")["cu_farad"]
+    if not 0.1e-12 < unit < 0.5e-12:
+        raise SystemExit(f"ripple: unit capacitor of {unit:.4g} F is not a 0.25 pF unit")
+    table = read_table(folder / "ripple_ac.txt")
+    frequency = table["frequency"]
+    gain = table["gain_re"] + 1j * table["gain_im"]
+
+    # referred to Cx, fF per mV of ripple
+    scale = unit / REFERENCE_VOLTS * FARAD_PER_VOLT_TO_FF_PER_MV
+    worst_hz, worst = measure.worst_supply_gain(frequency, gain, NOISE_INTERVAL, RIPPLE_LOW, RIPPLE_HIGH)
+    point = measure.supply_gain_at(frequency, gain, NOISE_INTERVAL, RIPPLE_POINT)
+    print(f"cu_ff = {unit * 1e15:.3f}")
+    print(f"worst_khz = {worst_hz / 1e3:.3f}")
+    print(f"supply_22khz_ff_per_mv = {point * scale:.5f}")
+    print(f"supply_ff_per_mv = {worst * scale:.5f}")
+
+
 LOOP_CASES = {1: "reset_cref", 2: "reset_cref3p", 3: "range4"}
 
 
@@ -204,6 +245,7 @@ def startup_figures(folder):
     print(f"vref_ua_no_dvdd = {values['vref_ua_no_dvdd']:.4f}")
     print(f"vref_peak_ua_no_dvdd = {values['vref_peak_ua_no_dvdd']:.4f}")
     print(f"exc_drive_peak_v = {values['exc_drive_peak_v']:.4f}")
+    print(f"vref_first_ua = {values['vref_first_ua']:.4f}")
 
     level = logic_level()
     signal_edges = crossings(time, vector(data, "smps"), level, -1)
@@ -246,7 +288,9 @@ BENCHES = {
     "inl": inl_figures,
     "leak": leak_figures,
     "offset": offset_figures,
+    "pedestal": pedestal_figures,
     "noise": noise_figures,
+    "ripple": ripple_figures,
     "loop": loop_figures,
     "startup": startup_figures,
     "reference": reference_figures,

@@ -4,7 +4,7 @@
 // vlnggen may reorder separate ports, so d_cosim sees exactly one vector each way.
 module havcap_cosim (
   input  logic [6:0]  din,
-  output logic [13:0] dout
+  output logic [14:0] dout
 );
 
   havcap_logic logic_top (
@@ -24,7 +24,8 @@ module havcap_cosim (
     .fast      (dout[9]),
     .smpr      (dout[10]),
     .smps      (dout[11]),
-    .range     (dout[13:12])
+    .range     (dout[13:12]),
+    .track     (dout[14])
   );
 
 endmodule

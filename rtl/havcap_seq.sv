@@ -10,6 +10,7 @@ module havcap_seq (
   output logic exc_a,
   output logic exc_b,
   output logic cs,
+  output logic track,
   output logic cth,
   output logic cmp,
   output logic fast,
@@ -37,12 +38,18 @@ module havcap_seq (
 
   // Switch and strobe decode
   // Registered, so every control leaves on a clock edge without glitches.
+  // cs joins the comparators to vout one slot after the reset switch opens,
+  // because their capacitors still hold the last conversion's levels and
+  // would pass charge into sum through the closing switch. track opens the
+  // vcm hold a slot before the reset switch, while the integrator still
+  // follows its + input at unity gain.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rst   <= 1'b1;
       exc_a <= 1'b0;
       exc_b <= 1'b0;
       cs    <= 1'b0;
+      track <= 1'b1;
       cth   <= 1'b0;
       cmp   <= 1'b0;
       fast  <= 1'b1;
@@ -54,7 +61,8 @@ module havcap_seq (
       rst   <= (slot_next <= 5'd3) || (slot_next >= 5'd29);
       exc_a <= (slot_next <= 5'd11) || (slot_next >= 5'd30);
       exc_b <= (slot_next >= 5'd13) && (slot_next <= 5'd28);
-      cs    <= (slot_next >= 5'd4) && (slot_next <= 5'd10);
+      cs    <= (slot_next >= 5'd5) && (slot_next <= 5'd10);
+      track <= (slot_next <= 5'd2) || (slot_next >= 5'd29);
       cth   <= (slot_next == 5'd26) || (slot_next == 5'd27);
       cmp   <= (slot_next == 5'd27);
       smpr  <= (slot_next == 5'd10);

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from havcap import measure
+from havcap import measure, post
 
 
 def first_order_step(tau, t_step=1e-6, final=0.9, drift=0.0, stop=20e-6):
@@ -94,6 +94,42 @@ def test_readings_of_two_conversions():
     smps = np.where((time % 10e-6 > 8e-6) & (time % 10e-6 < 8.3e-6), 1.2, 0.0)
     vout = 1.5 + np.where(time % 10e-6 > 5e-6, np.where(time < 10e-6, 0.2, 0.7), 0.0)
     assert measure.readings(time, vout, smpr, smps, 0.6) == pytest.approx([0.2, 0.7], abs=1e-6)
+
+
+def pedestal_record(steps, period=10e-6, points=20001):
+    """Reset from 9.5 us to 2 us of each period, vout stepping 50 ns after rst falls.
+
+    The reset level is 1.5 V, the step follows the opening, and the signal
+    adds 0.3 V from 5 us until the next reset.
+    """
+    time = np.linspace(0, period * len(steps), points * len(steps))
+    phase = time % period
+    rst = np.where((phase < 2e-6) | (phase > 9.5e-6), 1.2, 0.0)
+    smpr = np.where((phase > 3e-6) & (phase < 4e-6), 1.2, 0.0)
+    conversion = np.minimum((time // period).astype(int), len(steps) - 1)
+    opened = (phase >= 2.05e-6) & (phase < 9.55e-6)
+    vout = 1.5 + np.where(opened, np.asarray(steps)[conversion], 0.0)
+    vout += np.where(opened & (phase >= 5e-6), 0.3, 0.0)
+    return time, vout, rst, smpr
+
+
+def test_reset_steps_of_unequal_steps():
+    time, vout, rst, smpr = pedestal_record([0.05, -0.02])
+    steps = measure.reset_steps(time, vout, rst, smpr, 0.6)
+    assert steps == pytest.approx([0.05, -0.02], abs=1e-6)
+
+
+def test_reset_steps_need_the_falling_edge():
+    # Taken from the rising edge of rst, the integrated signal would count.
+    time, vout, rst, smpr = pedestal_record([0.05, 0.05, 0.05])
+    assert measure.reset_steps(time, vout, rst, smpr, 0.6) == pytest.approx([0.05] * 3, abs=1e-6)
+    assert measure.reset_steps(time, vout, 1.2 - rst, smpr, 0.6) == pytest.approx([-0.3] * 2, abs=1e-6)
+
+
+def test_reset_steps_refuse_unequal_records():
+    time, vout, rst, smpr = pedestal_record([0.05])
+    with pytest.raises(ValueError):
+        measure.reset_steps(time, vout, rst[:-5], smpr, 0.6)
 
 
 def test_settled_after_picks_the_slower_line():
@@ -202,3 +238,118 @@ def test_phase_margin_of_loop_turned_by_a_dominant_pole():
     crossover, margin = measure.phase_margin(frequency, two_pole_loop(frequency, 1e6, 10, 1e8))
     assert crossover == pytest.approx(10e6, rel=0.02)
     assert margin == pytest.approx(180 - 90 - np.degrees(np.arctan(0.1)), abs=0.3)
+
+
+# ----------------------------------------------------------------------------
+# Supply ripple
+# ----------------------------------------------------------------------------
+SAMPLE_INTERVAL = 15 * 312.5e-9
+
+
+def ripple_sweep(per_decade=100, low=1e3, high=1e6, extra=()):
+    count = int(round(np.log10(high / low) * per_decade)) + 1
+    return np.union1d(np.logspace(np.log10(low), np.log10(high), count), extra)
+
+
+def bump(frequency, centre, height):
+    return height / (1 + ((frequency - centre) / (0.05 * centre)) ** 2)
+
+
+def test_worst_supply_gain_of_flat_gain():
+    # Flat 0.3 peaks at 2 x 0.3 where sin(pi f T) = 1, whatever its sign.
+    frequency = ripple_sweep()
+    for gain in (0.3, -0.3, 0.3j):
+        gain = np.full(frequency.size, gain)
+        _, value = measure.worst_supply_gain(frequency, gain, SAMPLE_INTERVAL, 1e3, 1e6)
+        assert value == pytest.approx(0.6, rel=1e-3)
+
+
+def test_worst_supply_gain_is_weighted():
+    # The larger raw gain at 10 kHz is mostly cancelled by the two samples.
+    frequency = ripple_sweep(extra=[10e3, 300e3])
+    gain = bump(frequency, 10e3, 1.0) + bump(frequency, 300e3, 0.5)
+    at, value = measure.worst_supply_gain(frequency, gain, SAMPLE_INTERVAL, 1e3, 1e6)
+    assert at == pytest.approx(300e3)
+    assert value == pytest.approx(0.5 * 2 * abs(np.sin(np.pi * 300e3 * SAMPLE_INTERVAL)), rel=1e-3)
+
+
+def test_worst_supply_gain_picks_the_larger_peak_both_ways():
+    # Both peaks sit where the weight is within 1% of 2.
+    frequency = ripple_sweep(extra=[100e3, 320e3])
+    first = bump(frequency, 100e3, 0.4) + bump(frequency, 320e3, 0.3)
+    second = bump(frequency, 100e3, 0.3) + bump(frequency, 320e3, 0.4)
+    at, value = measure.worst_supply_gain(frequency, first, SAMPLE_INTERVAL, 1e3, 1e6)
+    assert at == pytest.approx(100e3) and value == pytest.approx(0.8, rel=0.01)
+    at, value = measure.worst_supply_gain(frequency, second, SAMPLE_INTERVAL, 1e3, 1e6)
+    assert at == pytest.approx(320e3) and value == pytest.approx(0.8, rel=0.01)
+
+
+def test_supply_gain_at_one_frequency():
+    # A 1/f gain is a straight line on log scales, so 20 points a decade are exact.
+    frequency = ripple_sweep(per_decade=20)
+    weight = 2 * np.sin(np.pi * 22e3 * SAMPLE_INTERVAL)
+    flat = measure.supply_gain_at(frequency, np.full(frequency.size, 0.3), SAMPLE_INTERVAL, 22e3)
+    falling = measure.supply_gain_at(frequency, 1e3j / frequency, SAMPLE_INTERVAL, 22e3)
+    assert flat == pytest.approx(0.3 * weight, rel=1e-9)
+    assert falling == pytest.approx(1e3 / 22e3 * weight, rel=1e-9)
+
+
+def test_supply_gain_refuses_short_or_garbled_sweeps():
+    frequency = ripple_sweep()
+    flat = np.full(frequency.size, 0.3)
+    with pytest.raises(ValueError):
+        measure.worst_supply_gain(frequency[10:], flat[10:], SAMPLE_INTERVAL, 1e3, 1e6)
+    with pytest.raises(ValueError):
+        measure.worst_supply_gain(frequency[:-10], flat[:-10], SAMPLE_INTERVAL, 1e3, 1e6)
+    sparse = ripple_sweep(per_decade=10)
+    with pytest.raises(ValueError):
+        measure.worst_supply_gain(sparse, np.full(sparse.size, 0.3), SAMPLE_INTERVAL, 1e3, 1e6)
+    broken = flat.copy()
+    broken[40] = np.nan
+    with pytest.raises(ValueError):
+        measure.worst_supply_gain(frequency, broken, SAMPLE_INTERVAL, 1e3, 1e6)
+    with pytest.raises(ValueError):
+        measure.worst_supply_gain(frequency[::-1], flat, SAMPLE_INTERVAL, 1e3, 1e6)
+    with pytest.raises(ValueError):
+        measure.supply_gain_at(frequency, flat, SAMPLE_INTERVAL, 2e6)
+
+
+def write_ripple_run(folder, gain=0.3, offset=-0.0004, unit=0.25e-12):
+    (folder / "ripple_op.txt").write_text(f"op_vout_minus_vcm = {offset}\n")
+    (folder / "ripple_unit.txt").write_text(f"cu_farad = {unit}\n")
+    lines = [" frequency           gain_re             gain_im"]
+    for value in ripple_sweep():
+        lines.append(f" {value:.12e} {-gain:.12e} {0.0:.12e}")
+    (folder / "ripple_ac.txt").write_text("\n".join(lines) + "\n")
+
+
+def printed_figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+def test_ripple_figures_in_ff_per_mv(tmp_path, capsys):
+    # 0.6 V/V weighted, times 0.25 pF / 1.2 V, is 0.125 fF of Cx per mV of ripple.
+    write_ripple_run(tmp_path)
+    post.ripple_figures(tmp_path)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["supply_ff_per_mv"] == pytest.approx(0.125, rel=1e-3)
+    weight = 2 * np.sin(np.pi * 22e3 * SAMPLE_INTERVAL)
+    assert figures["supply_22khz_ff_per_mv"] == pytest.approx(0.3 * weight * 0.25e-12 / 1.2 * 1e12, rel=1e-3)
+
+
+def test_ripple_figures_fail_without_a_good_run(tmp_path):
+    write_ripple_run(tmp_path, offset=0.2)
+    with pytest.raises(SystemExit):
+        post.ripple_figures(tmp_path)
+    write_ripple_run(tmp_path, unit=4e-12)
+    with pytest.raises(SystemExit):
+        post.ripple_figures(tmp_path)
+    write_ripple_run(tmp_path)
+    with open(tmp_path / "ripple_ac.txt", "a") as table:
+        table.write(" 1.1e6 nan-ish 0\n")
+    with pytest.raises(ValueError):
+        post.ripple_figures(tmp_path)
+    (tmp_path / "ripple_ac.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.ripple_figures(tmp_path)

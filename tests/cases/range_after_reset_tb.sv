@@ -10,7 +10,7 @@ module range_after_reset_tb;
   logic lo = 1'b0;
   logic fix;
   logic [1:0] fix_range;
-  logic rst, exc_a, exc_b, cs, cth, cmp, fast, smpr, smps;
+  logic rst, exc_a, exc_b, cs, track, cth, cmp, fast, smpr, smps;
   logic [2:0] sel;
   logic [1:0] range;
 

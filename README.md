@@ -101,8 +101,16 @@ controls come from havcap_logic (rtl/), through a kit buffer each.
 | cx_drv, cr_drv | out | drive plates of Cx and Cref |
 | sum | inout | shared sensor plate, summing node |
 | vout | out | integrator output, 5 pF load |
-| rst, exc_a, exc_b, sel0..2, cs, cth, cmp, fast | in | 1.2 V controls from havcap_logic |
+| rst, exc_a, exc_b, sel0..2, cs, cth, cmp, fast, track | in | 1.2 V controls from havcap_logic |
 | hi, lo | out | comparator decisions at 1.2 V: hi above 90%, lo above 15% of full scale |
+
+The supplies may come up in either order, but vref must not rise more than
+0.3 V above avdd. With avdd at 0 and vref at 1.2 V the PMOS of the vref-side
+excitation gates conduct from their p+ into their n-well on avdd, and vref
+supplies 0.97, 0.81 and 1.42 mA at tt, slow_cold and fast_hot (startup
+bench, vref_first_ua, `signoff sim signoff/havcap.toml startup --corner
+CORNER`, 2026-12-24). While dvdd is absent every shifter holds its output
+low, so no switch joins vref to ground.
 
 havcap_logic has the ports below.
 
@@ -112,7 +120,7 @@ havcap_logic has the ports below.
 | rst_n | in | asynchronous reset; the range is 4 pF while it is low and for the first conversion after it |
 | hi, lo | in | comparator decisions, sampled twice |
 | fix, fix_range[1:0] | in | hold the range given (0: 0.25 pF, 1: 1 pF, 2 and 3: 4 pF) |
-| rst, exc_a, exc_b, sel[2:0], cs, cth, cmp, fast | out | switch and comparator controls |
+| rst, exc_a, exc_b, sel[2:0], cs, cth, cmp, fast, track | out | switch and comparator controls |
 | smpr, smps | out | ADC strobes; the ADC samples vout on their falling edges |
 | range[1:0] | out | range of the conversion in progress |
 
@@ -123,14 +131,23 @@ so the smpr edge at the end of slot 10 is a slot away from any switch edge.
 
 | Slots | Action |
 |---|---|
-| 0 to 3 | reset (rst, exc_a on), new range applied at slot 0 |
-| 4 to 10 | reset level: rst off, cs on, smpr high in slot 10 |
+| 0 to 2 | reset (rst, exc_a on, track on), new range applied at slot 0 |
+| 3 | reset, track off: the amplifier's + input holds vcm |
+| 4 | reset level: rst off |
+| 5 to 10 | reset level: cs on, smpr high in slot 10 |
 | 11 | exc_a still on |
 | 12 | break, both excitation phases off |
 | 13 to 25 | integrate (exc_b on), smps high in slot 25, 4.06 us after the step |
 | 26 to 27 | compare: cth on, cmp high in slot 27 |
 | 28 | decisions registered |
-| 29 to 31 | restore: rst on, exc_b off at 29, exc_a on at 30 |
+| 29 to 31 | restore: rst and track on, exc_b off at 29, exc_a on at 30 |
+
+Only the reset switch and the amplifier's reset mode change at the edge into
+slot 4. The comparators join vout a slot later, because their sampling
+capacitors still hold the last conversion's levels. The vcm hold opens a slot
+earlier, while the integrator still follows its + input, so its kick does not
+reach the reading, and avdd ripple on vcm cannot reach the amplifier between
+the two samples.
 
 After rst_n rises, one whole slot passes in the reset state before slot 0, so
 exc_a never turns on within a slot of an asynchronous reset. fast is high from
