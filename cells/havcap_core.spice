@@ -34,7 +34,9 @@ xbank    sum vout s0_h s0_hb s1_h s1_hb s2_h s2_hb avdd avss cf_bank
 
 * references
 * The amplifier's + input sees vcm only while the integrator is in reset, so
-* supply ripple on vcm cannot reach the reading between the two samples.
+* supply ripple on vcm cannot reach the reading between the two samples. The
+* hold's dummy matches the avdd coupling that the reset switch's dummy puts
+* on sum, so the ripple left on avdd reaches both inputs alike.
 xladder  vref t_hi t_lo vcm vcm_div fast_h fast_hb avdd avss ladder
 xhold    vcm vcm_hold track_h track_hb avdd avss vcm_hold
 

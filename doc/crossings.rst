@@ -12,6 +12,11 @@ The sign-off corners pair slow devices with low supply and cold, and fast
 devices with high supply and hot. The four crossings below are the other
 cases that the specification's ranges allow. Each runs at the logic supply
 that goes with its analog supply (1.08 V at 3.0 V, 1.32 V at 3.6 V).
+Resistors, capacitors and HBT follow the MOS corner (wcs with ss, bcs with
+ff) except where a crossing sets them against it. The runs recorded below
+took slow_hot_low and fast_cold_low with typical passives, which were given
+their wcs and bcs afterwards; only the reset switch's on-resistance has been
+run since (tg_rst configuration, 255.7 ohm at slow_hot_low, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +30,12 @@ that goes with its analog supply (1.08 V at 3.0 V, 1.32 V at 3.6 V).
      - ss
      - 3.0 V
      - 125 C
-     - typical
+     - wcs
    * - fast_cold_low
      - ff
      - 3.0 V
      - -40 C
-     - typical
+     - bcs
    * - slow_mos_fast_passives
      - ss
      - 3.0 V

@@ -111,7 +111,8 @@ failing case, its severity, the fix and the test or run that covers it.
      - Lesser
      - exc_a stays on through slot 11, slot 12 is the break and integration
        starts in slot 13. smps still falls 4.06 us after the step.
-     - settle bench (strobe_hold_mv, a row of the project's own).
+     - pedestal bench (strobe_hold_mv, a row of the project's own), the
+       settle bench until finding 26.
    * - 12
      - Long transients stopped in ngspice with a collapsed time step: the ramp
        at tt at 759 us and at slow_cold at 229 us, both at the comparator

@@ -6,16 +6,21 @@ import numpy as np
 from .signals import crossings, sample
 
 
+def falling_pairs(time, first, second, level):
+    """(t_first, t_second) for every fall of second, with the last fall of first before it."""
+    first_edges = crossings(time, first, level, -1)
+    second_edges = crossings(time, second, level, -1)
+    pairs = []
+    for t_second in second_edges:
+        earlier = first_edges[first_edges < t_second]
+        if earlier.size:
+            pairs.append((float(earlier[-1]), float(t_second)))
+    return pairs
+
+
 def strobe_pairs(time, smpr, smps, level):
     """(reset, signal) strobe times of every conversion: each smps fall with the smpr fall before it."""
-    reset_edges = crossings(time, smpr, level, -1)
-    signal_edges = crossings(time, smps, level, -1)
-    pairs = []
-    for t_signal in signal_edges:
-        earlier = reset_edges[reset_edges < t_signal]
-        if earlier.size:
-            pairs.append((float(earlier[-1]), float(t_signal)))
-    return pairs
+    return falling_pairs(time, smpr, smps, level)
 
 
 def readings(time, vout, smpr, smps, level):
@@ -26,15 +31,8 @@ def readings(time, vout, smpr, smps, level):
 
 def reset_steps(time, vout, rst, smpr, level):
     """Step of vout from each reset opening (rst fall) to the smpr fall after it."""
-    openings = crossings(time, rst, level, -1)
-    strobes = crossings(time, smpr, level, -1)
-    steps = []
-    for t_reset in strobes:
-        earlier = openings[openings < t_reset]
-        if earlier.size:
-            start, end = sample(time, vout, [earlier[-1], t_reset])
-            steps.append(float(end - start))
-    return steps
+    return [float(sample(time, vout, t_strobe)[0] - sample(time, vout, t_open)[0])
+            for t_open, t_strobe in falling_pairs(time, rst, smpr, level)]
 
 
 def settle_time(time, vout, t_step, fit_from=8e-6, fit_to=16e-6, band=1e-3):
