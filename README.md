@@ -21,8 +21,9 @@ ADC's difference of the smpr and smps samples.
                                                       │
    sum ──┬── cf_bank (0.25 / 1 / 4 pF) ──┬── vout ────┼──► comparator hi ─► level_dn ─► hi
          ├── tg_rst (midpoint on vcm_div)┤            └──► comparator lo ─► level_dn ─► lo
-         └── ota (-) ; vcm at ota (+) ───┘
-                bias ─► ota                 level_up x10 ◄─ havcap_logic (1.2 V) ◄── clk, rst_n
+         └── ota (-) ; vcm_hold at (+) ──┘
+                bias ─► ota                 level_up x11 ◄─ havcap_logic (1.2 V) ◄── clk, rst_n
+       rst_driver ─► tg_rst, ota reset mode
 ```
 
 ## 1. Results
@@ -35,27 +36,33 @@ wire loads and junction areas on every device. Rows that are not met, or not
 built, are listed in signoff/pending and shown as such.
 
 Run: `.ci/run` (`make test`, then `signoff run` on every configuration) on a
-clean clone of commit 1ba3b17 with an empty HOME, started 2026-12-23 at
-20:35 UTC. It ended with SIGNOFF OPEN for havcap, every failed row being on
-the pending list, and SIGNOFF PASS for the ota, tg_rst and cf_bank
-configurations. The ramp took 77 to 81 minutes a corner and the whole run
-87 minutes on 8 cores. "open" means the row is on the pending list. The
-margin is the limit less the worst figure, in the row's unit.
+clean clone of commit 1c14aa3 with an empty HOME, started 2026-12-24 at 03:53
+UTC. The clone had no copy of the locked limits beside it, so the run compared
+no lock; `signoff lock` in the working tree of the same commit passed. It
+ended with SIGNOFF OPEN for havcap, every failed row being on the pending
+list, and SIGNOFF PASS for the ota, tg_rst and cf_bank configurations. The
+ramps took 84 to 90 minutes of wall time, about 75 minutes of CPU each, and
+the whole run 96 minutes on 8 cores, with up to five trial simulations of the
+project running beside it at times. "open" means the row is on the pending
+list. The margin is the limit less the worst figure, in the row's unit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|
 | function_typical (ramp, wrong conversions) | 0 | 0 of 203 | | | see below | met |
 | function (ramp, wrong conversions) | 0 | 0 of 203 | 0 of 203 | 0 of 203 | see below | met |
-| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.29 / 2.59 | 2.59 / 2.90 | 2.00 / 2.27 | 1.10 us | met |
-| stray, 1 pF range | 0.25 % | 0.0055 | 0.0043 | 0.0058 | 0.244 % | met |
-| INL, 1 pF range | 0.1 % FS | 0.0008 | 0.0005 | 0.0013 | 0.099 % FS | met |
-| leakage droop at 125 C | 5 mV | 1.64 | 1.27 | 2.28 | 2.72 mV | met |
-| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 0.16 | 0.11 | 0.13 | 9.84 mV | met |
-| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.160 / 0.217 | 0.162 / 0.220 | 0.159 / 0.215 | 0.080 fF | met |
-| power at typical | 2.5 mW | 1.347 | | | 1.15 mW | met |
+| settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.33 / 2.66 | 2.61 / 2.95 | 2.06 / 2.37 | 1.05 us | met |
+| stray, 1 pF range | 0.25 % | 0.0021 | 0.0028 | 0.0034 | 0.247 % | met |
+| INL, 1 pF range | 0.1 % FS | 0.0004 | 0.0006 | 0.0003 | 0.099 % FS | met |
+| leakage droop at 125 C | 5 mV | 1.94 | 1.52 | 2.62 | 2.38 mV | met |
+| offset, \|mean\| + 3 sigma, 30 samples | 10 mV | 0.004 | 0.002 | 0.344 | 9.66 mV | met |
+| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.167 / 0.232 | 0.170 / 0.237 | 0.165 / 0.229 | 0.063 fF | met |
+| power at typical | 2.5 mW | 1.352 | | | 1.15 mW | met |
 | stability, smallest phase margin | 60 deg | 77.5 | 77.8 | 76.6 | 16.6 deg | met |
 | startup, bias within 5% after the ramp | 20 us | 0 | 0 | 0 | 20 us | met |
-| strobe_hold (project row), 20 ns after smpr | 0.5 mV | 0.019 | 0.011 | 0.020 | 0.48 mV | met |
+| pedestal (project row), 0.25 / 1 / 4 pF, conversions 0 to 9 | 50 mV | 5.6 / 1.2 / 0.2 | 18.3 / 4.5 / 1.1 | 15.1 / 4.0 / 1.2 | 31.7 mV | met |
+| fine_zero (project row), zero-input reading, 0.25 pF | 0.5 mV | 0.058 | 0.142 | 1.464 | -0.96 mV | open |
+| strobe_hold (project row), 20 ns after smpr, 3.2 MHz clock | 0.5 mV | 0.016 | 0.009 | 0.011 | 0.48 mV | met |
+| supply_rejection (project row), avdd ripple (-40 / 125 C) | 0.1 fF/mV | 0.011 / 0.012 | 0.019 / 0.020 | 0.015 / 0.014 | 0.080 fF/mV | met |
 | shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.181 | 0.141 | 0.12 V | met |
 | sum_vout_coupling (project row), extracted | 1 fF | 0.385 | 0.385 | 0.385 | 0.61 fF | met |
 | model agreement, model INL | 0.2 / 0.05 % FS | model not built | | | | open |
@@ -63,25 +70,29 @@ margin is the limit less the worst figure, in the row's unit.
 
 Every conversion of the ramp read within 1% of full scale of
 Vp(Cx - Cref)/(N Cu). Worked from each corner's ramp_readings.csv and Cu
-with the ramp's own formula, the largest reading errors were 0.89 mV at tt,
-0.94 mV at slow_cold and 2.09 mV at fast_hot, against 10 mV. In the run of
-14:12 UTC the same day the ramp missed by up to 1.5% of full scale on the
-4 pF range, because the bank's plate wiring put its range ratios 1.2 to
-1.5% off 1:4:16. The bank has since been redrawn with every unit in the same
-wiring (Design notes, note 19). The offset figure fell from 6.25 mV in the
-first circuit to 0.16 mV. The vcm step after reset, removed in this design
-(Design notes, note 14), is the likely cause; no run separated it from the
-other changes. The drawn blocks' own rows, from the same run, are in
+with the ramp's own formula, the largest reading errors were 1.61 mV at tt,
+1.52 mV at slow_cold and 2.02 mV at fast_hot, against 10 mV.
+
+The reset level now steps by 18 mV at most when the reset switch opens,
+where it stepped by up to 1.24 V and alternated from one conversion to the
+next on the 0.25 pF range (Design notes, note 23). The zero-input reading on
+that range is held by leakage into sum at 125 C, 71 pA from the PMOS
+junctions of the reset switch and the deselected bank groups, which the
+0.5 mV row cannot take (Design notes, note 24). The same leakage moves the
+offset row's reading at fast_hot to -0.34 mV. Supply ripple reaches the
+reading 0.02 fF/mV at most, against 0.61 fF/mV before the vcm hold (Design
+notes, note 22). The drawn blocks' own rows, from the same run, are in
 section 4.
 
 The startup bench also prints the first reading within 1% of full scale,
-8.7 us after rst_n at every corner, and the vref current while dvdd is
-absent, 13.4 to 15.8 uA, the ladder's own current, with a peak of 77 uA
-while avdd ramps (slow_cold).
+8.7 us after rst_n at every corner, the vref current while dvdd is absent,
+13.4 to 15.8 uA, the ladder's own current, with a peak of 77 uA while avdd
+ramps (slow_cold), and the vref current with avdd and dvdd held at 0 (0.81
+to 1.42 mA, section 2).
 
 The curve below is the ramp at tt with the amplifier, reset switch and bank
-extracted (`signoff sim signoff/havcap.toml ramp --corner tt`, 2026-12-23,
-18:43 UTC, on the layout of this commit): the reading of each conversion and
+extracted (`signoff sim signoff/havcap.toml ramp --corner tt`, 2026-12-24,
+03:24 UTC, on the circuit of this commit): the reading of each conversion and
 the feedback capacitor against Cx - Cref, rising and falling
 (doc/ramp_tt.png, made by `python3 -m havcap.plots` from the run's
 ramp_readings.csv).
@@ -161,7 +172,10 @@ The amplifier, the reset switch and the feedback bank are drawn by short Magic
 Tcl scripts (layout/) that place the kit's device generators and draw their
 own wires. Each drawn block has a configuration of its own in signoff/ with
 one row on that block alone, and the main configuration simulates its
-extracted netlist (capacitance only) in every bench.
+extracted netlist (capacitance only) in every bench. The amplifier's
+netlist has its parallel fingers merged (`python3 -m havcap.merge_extracted`,
+built by `make layout`), which is exact and saves a quarter of the ramp's
+CPU time (Design notes, note 21).
 
 | Block | Layout | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -176,7 +190,7 @@ the kit's DRC deck with no violation and matches its schematic in LVS. The
 areas are 39,348 um2 (ota), 491 um2 (tg_rst) and 14,121 um2 (cf_bank). The
 same run planted the two faults of tests/faults/ in copies of the project,
 and both were caught: a bias resistor drawn twice as long missed the
-settling row (4.2 to 6.5 us), and a sum wire routed beside the out riser of
+settling row (4.3 to 6.6 us), and a sum wire routed beside the out riser of
 the reset switch missed sum_vout_coupling (3.69 fF).
 
 ![ota](doc/ota_layout.png)
@@ -190,7 +204,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make demo    # builds the logic and layouts, runs the ramp at typical, plots reading and range
     make test    # pytest, then signoff run on every configuration in signoff/
 
-`make demo` writes build/demo/ramp_tt.png and takes about 85 minutes, because
+`make demo` writes build/demo/ramp_tt.png and takes about 80 minutes, because
 the ramp keeps the solver's trtol at 1 (Design notes, note 13).
 `make test` runs the measurement and logic tests and then `signoff run` on
 signoff/havcap.toml and on the three drawn blocks' configurations. The main
