@@ -127,26 +127,21 @@ def read_element(number, line):
     nodes = positional[:-1]
 
     if MOS_MODEL.match(model):
-        if len(nodes) != 4:
-            raise NetlistError(f"line {number}: {model} needs 4 nodes, got {len(nodes)}")
         if "nf" in params:
             raise NetlistError(f"line {number}: nf is not the kit's finger parameter (ng)")
-        values = numeric_params(params, number)
-        for key in ("w", "l"):
-            if key not in values:
-                raise NetlistError(f"line {number}: {model} without {key}")
-        return Element(name, "mos", nodes, number, line, model, values, params)
+        kind, node_count = "mos", 4
+    elif model.lower() == RESISTOR_MODEL:
+        kind, node_count = "rppd", 3
+    else:
+        return Element(name, "instance", nodes, number, line, model, params)
 
-    if model.lower() == RESISTOR_MODEL:
-        if len(nodes) != 3:
-            raise NetlistError(f"line {number}: rppd needs 3 nodes, got {len(nodes)}")
-        values = numeric_params(params, number)
-        for key in ("w", "l"):
-            if key not in values:
-                raise NetlistError(f"line {number}: rppd without {key}")
-        return Element(name, "rppd", nodes, number, line, model, values, params)
-
-    return Element(name, "instance", nodes, number, line, model, params)
+    if len(nodes) != node_count:
+        raise NetlistError(f"line {number}: {model} needs {node_count} nodes, got {len(nodes)}")
+    values = numeric_params(params, number)
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"line {number}: {model} without {key}")
+    return Element(name, kind, nodes, number, line, model, values, params)
 
 
 def read_netlist(text):
