@@ -36,15 +36,15 @@ wire loads and junction areas on every device. Rows that are not met, or not
 built, are listed in signoff/pending and shown as such.
 
 Run: `.ci/run` (`make test`, then `signoff run` on every configuration) on a
-clean clone of commit 1c14aa3 with an empty HOME, started 2026-12-24 at 03:53
-UTC. The clone had no copy of the locked limits beside it, so the run compared
-no lock; `signoff lock` in the working tree of the same commit passed. It
-ended with SIGNOFF OPEN for havcap, every failed row being on the pending
-list, and SIGNOFF PASS for the ota, tg_rst and cf_bank configurations. The
-ramps took 84 to 90 minutes of wall time, about 75 minutes of CPU each, and
-the whole run 96 minutes on 8 cores, with up to five trial simulations of the
-project running beside it at times. "open" means the row is on the pending
-list. The margin is the limit less the worst figure, in the row's unit.
+clean clone of commit 1b2a93a with an empty HOME, beside a copy of the locked
+limits, started 2026-12-24 at 05:31 UTC. It ended with SIGNOFF OPEN for
+havcap, every failed row being on the pending list, and SIGNOFF PASS for the
+ota, tg_rst and cf_bank configurations, with the lock compared and passed. The
+ramps took 80 to 85 minutes a corner and the whole run 89 minutes on 8 cores.
+An earlier clean-clone run of commit 1c14aa3 (03:53 UTC), whose circuit and
+benches are the same, gave the same figures to every printed digit. "open"
+means the row is on the pending list. The margin is the limit less the worst
+figure, in the row's unit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|
