@@ -95,11 +95,11 @@ proc place {name device x y args} {
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The switch row lies below the array, and out runs along its far edge.
-# Collection bars for p0, p1 and p2 and the sum track lie between them.
+# The switch row lies below the array, and sum runs along its far edge.
+# Collection bars for p0, p1 and p2 and the out track lie between them.
 # The range ratios hold only if every unit sees the same wiring, so each unit
-# is ringed by a grounded shield at one distance, has a sum arm on each side
-# and one tab to its track, and no track faces sum or another group.
+# is ringed by a grounded shield at one distance, has an out arm on each side
+# and one tab to its track, and no track faces out or another group.
 set unit      12.86
 set plate     7.03
 set top_half  6.23
@@ -107,7 +107,7 @@ set pitch     19.06   ;# 5 um between plates: shield 2.2 um, 1.4 um each side
 set gap       [expr {$pitch - 2.0 * $plate}]
 set shield_in 1.4     ;# plate to shield, wide-metal spacing beside a tab
 set tab_out   0.43    ;# via4 centre beyond the plate: 0.9 um from the MiM cap
-set tab_dy    -4.0    ;# tabs sit clear of the sum arm on the unit's axis
+set tab_dy    -4.0    ;# tabs sit clear of the out arm on the unit's axis
 set ax        0.0
 set yd        0.0
 set ay        29.03
@@ -116,11 +116,11 @@ proc ux {column} {global ax pitch; return [expr {$ax + $column * $pitch}]}
 proc uy {row}    {global ay pitch; return [expr {$ay + $row * $pitch}]}
 
 # Heights above and below the device row
-set y_sum   [expr {$yd + 8.0}]
+set y_out   [expr {$yd + 8.0}]
 set y_ntap  [expr {$yd + 3.5}]
 set y_pbar  [expr {$yd + 2.9}]
 set y_ptap  [expr {$yd - 3.9}]
-set y_out   [expr {$yd - 10.5}]
+set y_sum   [expr {$yd - 10.5}]
 set y_bar(p0) [expr {$yd + 11.0}]
 set y_bar(p1) [expr {$yd + 13.0}]
 set y_bar(p2) [expr {$yd + 15.0}]
@@ -140,7 +140,7 @@ set grid_bottom [expr {[uy 0] - $plate - $gap}]
 set grid_top    [expr {[uy 4] + $plate + $gap}]
 set ring_left   [expr {$grid_left - 1.5}]
 set ring_right  [expr {$grid_right + 1.5}]
-set ring_bottom [expr {$y_out - 2.0}]
+set ring_bottom [expr {$y_sum - 2.0}]
 set ring_top    [expr {$grid_top + 1.5}]
 set pin_left    [expr {$ring_left - 1.5}]
 
@@ -178,7 +178,7 @@ for {set k -1} {$k < 5} {incr k} {
     rect m5 [expr {$grid_left + $shield_in}] $y1 [expr {$grid_right - $shield_in}] $y2
 }
 
-# Sum arms on TopMetal1: every unit has four, reaching the middle of each gap,
+# Out arms on TopMetal1: every unit has four, reaching the middle of each gap,
 # so neighbours join and a unit beside a dummy or the edge ends in a stub.
 for {set row 0} {$row < 5} {incr row} {
     for {set column 0} {$column < 5} {incr column} {
@@ -317,13 +317,13 @@ foreach {row column side} {0 0 -1  0 4 1  4 0 -1  4 4 1} {
 # ----------------------------------------------------------------------------
 # Array escapes
 # ----------------------------------------------------------------------------
-# sum: from the lower stub of unit (1, 0) along the bottom gap, over the
-# shield, to a riser left of the tracks, down to the sum track on Metal1.
-set x_sum_riser [expr {$ax + 3.0}]
-set y_sum_arm   [expr {[uy 0] - $pitch / 2.0}]
-hwire m6 [expr {$x_sum_riser - 1.0}] [expr {[ux 1] + 1.0}] $y_sum_arm 2.0
-vwire m6 $x_sum_riser $y_sum $y_sum_arm 2.0
-stack $x_sum_riser $y_sum 1 6
+# out: from the lower stub of unit (1, 0) along the bottom gap, over the
+# shield, to a riser left of the tracks, down to the out track on Metal1.
+set x_out_riser [expr {$ax + 3.0}]
+set y_out_arm   [expr {[uy 0] - $pitch / 2.0}]
+hwire m6 [expr {$x_out_riser - 1.0}] [expr {[ux 1] + 1.0}] $y_out_arm 2.0
+vwire m6 $x_out_riser $y_out $y_out_arm 2.0
+stack $x_out_riser $y_out 1 6
 
 # Collection bars on Metal1, with grounded Metal1 and Metal2 lines between
 # them and below them, tied to the ring at both ends. Where a track or drop
@@ -372,26 +372,27 @@ foreach y $y_bar_shields {
 # ----------------------------------------------------------------------------
 # Switch row
 # ----------------------------------------------------------------------------
-# Each group has its own column: bypass, series NMOS, series PMOS in a well.
+# Each group has its own column: bypass NMOS, series NMOS, bypass PMOS in a
+# well.
 # name device finger_width fingers length x gate group bypass
 set switches {
-    xn1b  nmos  2  1  0.45  13.0  s1b  p1  1
-    xn1s  nmos  4  2  0.45  17.0  s1   p1  0
-    xp1s  pmos  2  1  0.40  21.5  s1b  p1  0
-    xn0b  nmos  2  1  0.45  29.0  s0b  p0  1
-    xn0s  nmos  2  1  0.45  32.5  s0   p0  0
-    xp0s  pmos  1  1  0.40  39.0  s0b  p0  0
-    xn2b  nmos  2  1  0.45  45.0  s2b  p2  1
-    xn2s  nmos  5  6  0.45  50.0  s2   p2  0
-    xp2s  pmos  4  2  0.40  56.0  s2b  p2  0
+    xn1b  nmos  2    1  0.45  13.0  s1b  p1  1
+    xn1s  nmos  4    2  0.45  17.0  s1   p1  0
+    xp1b  pmos  1    1  0.40  21.5  s1   p1  1
+    xn0b  nmos  2    1  0.45  29.0  s0b  p0  1
+    xn0s  nmos  2    1  0.45  32.5  s0   p0  0
+    xp0b  pmos  1    1  0.40  39.0  s0   p0  1
+    xn2b  nmos  2    1  0.45  45.0  s2b  p2  1
+    xn2s  nmos  5    6  0.45  50.0  s2   p2  0
+    xp2b  pmos  1    1  0.40  56.0  s2   p2  1
 }
 
 foreach group {p0 p1 p2} {
     set bar_left($group)  $escape($group)
     set bar_right($group) $escape($group)
 }
-set out_left  1e9
-set sum_right -1e9
+set sum_left  1e9
+set out_right -1e9
 set well_left  1e9
 set well_right -1e9
 
@@ -412,25 +413,29 @@ foreach {name type finger fingers length xc gate group bypass} $switches {
     # source and drain stripes
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set xs [expr {$x + ($stripe - $fingers / 2.0) * $stripe_pitch}]
-        if {$bypass} {
-            set net [expr {$stripe == 0 ? "sum" : $group}]
+        if {$bypass && $type eq "pmos"} {
+            set net [expr {$stripe == $fingers ? "out" : $group}]
+        } elseif {$bypass} {
+            set net [expr {$stripe == 0 ? "out" : $group}]
         } else {
-            set net [expr {$stripe % 2 == 0 ? $group : "out"}]
+            set net [expr {$stripe % 2 == 0 ? $group : "sum"}]
         }
-        if {$net eq "out"} {
+        if {$net eq "sum"} {
             set y_via [expr {$contact_bottom + 0.18}]
             via1_pad $xs $y_via
-            vwire m2 $xs $y_via $y_out 0.26
-            set out_left  [expr {min($out_left, $xs)}]
-        } elseif {$net eq "sum"} {
-            # The sum riser steps away from the pK riser beside it.
-            set xr [expr {$xs - 1.0}]
+            vwire m2 $xs $y_via $y_sum 0.26
+            set sum_left  [expr {min($sum_left, $xs)}]
+        } elseif {$net eq "out"} {
+            # The out riser steps away from the pK riser beside it, outwards
+            # from the group's bar: left of an NMOS, right of a PMOS.
+            set step [expr {$type eq "pmos" ? 1.0 : -1.0}]
+            set xr [expr {$xs + $step}]
             set y_via [expr {$contact_top - 0.18}]
-            rect m1 [expr {$xr - 0.13}] [expr {$y_via - 0.18}] $xs [expr {$y_via + 0.18}]
+            rect m1 [expr {min($xr, $xs) - 0.13}] [expr {$y_via - 0.18}] [expr {max($xr, $xs) + 0.13}] [expr {$y_via + 0.18}]
             via1_pad $xr $y_via
-            vwire m2 $xr $y_via [expr {$y_sum + 0.25}] 0.26
-            via1_pad $xr $y_sum
-            set sum_right [expr {max($sum_right, $xr)}]
+            vwire m2 $xr $y_via [expr {$y_out + 0.25}] 0.26
+            via1_pad $xr $y_out
+            set out_right [expr {max($out_right, $xr)}]
         } else {
             set y_via [expr {$contact_top - 0.18}]
             via1_pad $xs $y_via
@@ -448,7 +453,7 @@ foreach {name type finger fingers length xc gate group bypass} $switches {
     stack $x_drop $y_ctl($gate) 2 3
 
     # A Metal1 strip on each series gate, tied to it, runs up past the
-    # contacts, so out and pK do not face each other across the gate.
+    # contacts, so sum and pK do not face each other across the gate.
     if {!$bypass} {
         for {set finger_index 0} {$finger_index < $fingers} {incr finger_index} {
             set xg [expr {$first_gate + $finger_index * $stripe_pitch}]
@@ -476,20 +481,20 @@ foreach group {p0 p1 p2} {
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
-set x_sum_pin [expr {$ring_left + 1.5}]
-hwire m1 $x_sum_pin [expr {$sum_right + 0.2}] $y_sum 0.4
-# Drops of p0 and p1 pass over the sum track under a grounded patch joined to
+set x_out_pin [expr {$ring_left + 1.5}]
+hwire m1 $x_out_pin [expr {$out_right + 0.2}] $y_out 0.4
+# Drops of p0 and p1 pass over the out track under a grounded patch joined to
 # the lowest Metal2 line.
 foreach group {p0 p1 p2} {
-    if {$escape($group) < $sum_right + 1.5} {
-        rect m2 [expr {$escape($group) - 1.2}] [expr {$y_sum - 1.0}] [expr {$escape($group) + 1.2}] [lindex $y_bar_shields 0]
+    if {$escape($group) < $out_right + 1.5} {
+        rect m2 [expr {$escape($group) - 1.2}] [expr {$y_out - 1.0}] [expr {$escape($group) + 1.2}] [lindex $y_bar_shields 0]
     }
 }
 foreach control $control_names {
     hwire m3 $pin_left [expr {$ax + 57.0}] $y_ctl($control) 0.4
 }
-set out_end [expr {$ring_right + 1.5}]
-hwire m2 [expr {$out_left - 0.5}] $out_end $y_out 0.6
+set sum_end [expr {$ring_right + 1.5}]
+hwire m2 [expr {$sum_left - 0.5}] $sum_end $y_sum 0.6
 hwire m1 $well_left $well_right $y_ntap 0.5
 
 # ----------------------------------------------------------------------------
@@ -517,8 +522,8 @@ hwire m1 $ring_left $ring_right $y_ptap 0.5
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-port_label sum  m1 [expr {$x_sum_pin + 0.2}] $y_sum
-port_label out  m2 [expr {$out_end - 0.2}] $y_out
+port_label sum  m2 [expr {$sum_end - 0.2}] $y_sum
+port_label out  m1 [expr {$x_out_pin + 0.2}] $y_out
 foreach control $control_names {
     port_label $control m3 [expr {$pin_left + 0.2}] $y_ctl($control)
 }

@@ -63,8 +63,7 @@ set short  {conn_gates 1 viasrc 90 viadrn 90}
 set nmos44 [magic::gencell_makecell sg13g2::sg13_hv_nmos w 11  l 0.45 nf 4 {*}$short {*}$common]
 set nmos33 [magic::gencell_makecell sg13g2::sg13_hv_nmos w 11  l 0.45 nf 3 {*}$short {*}$common]
 set nmos2  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2   l 0.45 nf 1 {*}$common]
-set pmos2  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2   l 0.4  nf 1 {*}$common]
-set pmos15 [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1.5 l 0.4  nf 1 {*}$common]
+set pmos1  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1   l 0.4  nf 1 {*}$common]
 set pmos4  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4   l 0.4  nf 1 {*}$common]
 
 load tg_rst
@@ -86,19 +85,16 @@ set y_ns    6.24
 set y_nc    1.74
 set y_no    6.24
 
-set x_psd   1.49
 set x_ps    8.03
 set x_po   16.52
-set y_psd  [expr {$ptop - 1.49}]
-set y_ps   [expr {$ptop - 1.74}]
+set y_ps   [expr {$ptop - 1.24}]
 set y_po   [expr {$ptop - 2.74}]
 
 place xnsd $nmos33 $x_nsd $y_nsd
 place xns  $nmos44 $x_ns  $y_ns
 place xnc  $nmos2  $x_nc  $y_nc
 place xno  $nmos44 $x_no  $y_no
-place xpsd $pmos15 $x_psd $y_psd
-place xps  $pmos2  $x_ps  $y_ps
+place xps  $pmos1  $x_ps  $y_ps
 place xpo  $pmos4  $x_po  $y_po
 
 # ----------------------------------------------------------------------------
@@ -139,7 +135,7 @@ rect m1 -0.5 [expr {$ptop - 0.23}] $right [expr {$ptop + 0.6}]
 # The contacts away from the buses are lengthened outwards to the Metal2
 # minimum area.
 vwire m2 $x_nc [expr {$y_nc - 1.0 - 0.22 - 0.55}] [expr {$y_nc - 1.0 - 0.22}] 0.23
-foreach {x y half} [list $x_psd $y_psd 0.75 $x_ps $y_ps 1.0 $x_po $y_po 2.0] {
+foreach {x y half} [list $x_ps $y_ps 0.5 $x_po $y_po 2.0] {
     vwire m2 $x [expr {$y + $half + 0.22}] [expr {$y + $half + 0.22 + 0.55}] 0.26
 }
 
@@ -147,17 +143,16 @@ foreach {x y half} [list $x_psd $y_psd 0.75 $x_ps $y_ps 1.0 $x_po $y_po 2.0] {
 # sum
 # ----------------------------------------------------------------------------
 # sum takes the two inner diffusions of XNS, the smaller part of its
-# junction, and every diffusion of XNSD.
+# junction, every diffusion of XNSD and one of XPS.
 hwire m3 $left [expr {$x_ns + 0.83 + 0.15}] $y_sum_n $strap
 foreach x [list [expr {$x_nsd - 1.245}] [expr {$x_nsd - 0.415}] \
         [expr {$x_nsd + 0.415}] [expr {$x_nsd + 1.245}] \
         [expr {$x_ns - 0.83}] [expr {$x_ns + 0.83}]] {
     via via2 $x $y_sum_n 0.2 0.3
 }
-hwire m3 [expr {$x_psd - 0.54}] [expr {$x_ps - 0.39 + 0.15}] $y_p $strap
-foreach x [list [expr {$x_psd - 0.39}] [expr {$x_psd + 0.39}] [expr {$x_ps - 0.39}]] {
-    via via2 $x $y_p 0.2 0.3
-}
+# The vias on XPS sit 0.2 um above the strap's axis, clear of its gate pad.
+hwire m3 [expr {$x_sum_up - 0.25}] [expr {$x_ps - 0.39 + 0.15}] $y_p $strap
+via via2 [expr {$x_ps - 0.39}] [expr {$y_p + 0.2}] 0.2 0.3
 vwire m4 $x_sum_up [expr {$y_sum_n - 0.25}] [expr {$y_p + 0.25}] 0.3
 via via3 $x_sum_up $y_sum_n
 via via3 $x_sum_up $y_p
@@ -172,9 +167,8 @@ foreach x [list [expr {$x_ns - 1.66}] $x_ns [expr {$x_ns + 1.66}] \
     via via2 $x $y_mid_n 0.2 0.3
 }
 hwire m3 [expr {$x_ps + 0.39 - 0.15}] [expr {$x_po - 0.39 + 0.15}] $y_p $strap
-foreach x [list [expr {$x_ps + 0.39}] [expr {$x_po - 0.39}]] {
-    via via2 $x $y_p 0.2 0.3
-}
+via via2 [expr {$x_ps + 0.39}] [expr {$y_p + 0.2}] 0.2 0.3
+via via2 [expr {$x_po - 0.39}] $y_p 0.2 0.3
 vwire m4 $x_mid_up [expr {$y_mid_n - 0.25}] [expr {$y_p + 0.25}] 0.3
 via via3 $x_mid_up $y_mid_n
 via via3 $x_mid_up $y_p
@@ -219,8 +213,7 @@ foreach {x y_gate y_bus} [list \
 }
 
 foreach {x y_gate y_bus} [list \
-        $x_psd [expr {$y_psd - 0.75 - 0.22}] $y_en \
-        $x_ps  [expr {$y_ps - 1.0 - 0.22}]   $y_enb \
+        $x_ps  [expr {$y_ps - 0.5 - 0.22}]   $y_enb \
         $x_po  [expr {$y_po - 2.0 - 0.22}]   $y_enb] {
     vwire m2 $x [expr {$y_bus - 0.15}] $y_gate 0.26
     via via2 $x $y_bus
