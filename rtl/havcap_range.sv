@@ -44,8 +44,9 @@ module havcap_range (
     range_next = range;
     if (fix) begin
       range_next = range_fixed;
-    end else if (hi_sync[1] && range != RANGE_4) begin
-      range_next = range + 2'd1;
+    end else if (hi_sync[1]) begin
+      // Never down above 90%, even with lo low from a failed comparator.
+      if (range != RANGE_4) range_next = range + 2'd1;
     end else if (!lo_sync[1] && range != RANGE_025) begin
       range_next = range - 2'd1;
     end

@@ -1,0 +1,44 @@
+* model_core: mid-scale reading of the fourth conversion, 1 pF range
+* ============================================================================
+* model_core.sp   Transistor reading for the readout model's comparison
+* ============================================================================
+* Run by the model bench, which puts the corner's header and block netlists
+* after the title line and resolves $ROOT as signoff does for plain decks.
+.include $ROOT/benches/havcap_rig.inc
+
+.param tclk      = 312.5n
+.param t_release = {64*tclk + 100n}
+.param cref_val  = 4p
+.param cx_delta  = {1p / 1.2 / 2}
+.param stray     = 5p
+.param tstop     = {66*tclk + 3*32*tclk + 27*tclk}
+
+xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
+vfix    fix 0 {vddd}
+vfix0   fix_range0 0 {vddd}
+vfix1   fix_range1 0 0
+
+xrig avdd dvdd vref clk rst_n fix fix_range0 fix_range1
++ cx_plate cr_plate sum_plate vout sum smpr smps range0 range1 havcap_rig
+
+* sensor, half of full scale on the 1 pF range
+ccx       cx_plate sum_plate {cref_val + cx_delta}
+ccref     cr_plate sum_plate {cref_val}
+cstray    sum_plate 0 {stray}
+
+.csparam tstop    = {tstop}
+.csparam cref_val = {cref_val}
+.csparam cx_delta = {cx_delta}
+.csparam stray    = {stray}
+.option method=gear reltol=1e-3
+.control
+let cref_farad  = cref_val
+let delta_farad = cx_delta
+let stray_farad = stray
+print cref_farad delta_farad stray_farad > model_core_values.txt
+set filetype=binary
+save v(vout) v(smpr) v(smps) v(range0) v(range1)
+tran 5n $&tstop uic
+write model_core.raw v(vout) v(smpr) v(smps) v(range0) v(range1)
+.endc
+.end
