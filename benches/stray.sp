@@ -25,7 +25,9 @@ ccref     cr_plate sum_plate {cref_val}
 cstray    sum_plate 0 {stray}
 
 .csparam tstop = {tstop}
-.option method=gear reltol=1e-3
+* At reltol 1e-3 the 0 pF run at tt stopped with a collapsed time step at
+* 1.6 us while avdd rose, so the bench runs at the reference accuracy.
+.option method=gear reltol=1e-4
 .control
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1)

@@ -157,3 +157,14 @@ the range rule asks, at both solver settings. At slow_hot_low, the case in
 which readings used to drift after reset, a steady Cx - Cref of 90 fF on the
 0.25 pF range read 431.34 mV in the first conversion that used it and
 431.00 mV eight conversions later.
+
+After the bank was turned round and the reset switch's sum-side PMOS cut
+(Design notes, note 24), `make crossings JOBS=3` was run again on the working
+tree (2026-12-24, 09:28 to 10:30 UTC) with every crossing's passives as in
+the table above. Every row was met: settling 2.37 to 2.87 us, leakage
+droop 0.058 to 0.141 mV, noise 0.220 to 0.239 fF, phase margin 76.4 to
+78.7 degrees, start-up 0 us, excitation drive without dvdd 0.12 to 0.21 V,
+amplifier gain 103.8 to 107.6 dB, reset switch resistance 107 to 256 ohm,
+bank coupling 0.248 fF and range ratios 0.19 to 0.23%, and the solver
+reference differed by 0.002 to 0.017 mV.
+

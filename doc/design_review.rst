@@ -15,7 +15,7 @@ the first built circuit, which worked each failing case through the benches
 again before it was recorded. Findings 21 and 22 came from the crossings and
 from the first sign-off run with the blocks extracted. Findings 23 to 29 come
 from a review of the drawn core, which ran each failing case before it was
-recorded. The table below lists every finding that held, its
+recorded, and finding 30 from the fine_zero row that its repairs added. The table below lists every finding that held, its
 failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -87,8 +87,9 @@ failing case, its severity, the fix and the test or run that covers it.
      - Lesser
      - level_up holds out low without dvdd. The reset state holds every
        excitation switch off, and exc_a comes on one slot after release.
-     - startup bench (vref_ua_no_dvdd). The logic bench that asserts rst_n in
-       mid-conversion is not built yet (listed as pending).
+     - startup bench (vref_ua_no_dvdd); logic bench, which asserts rst_n at
+       19 slot positions and checks that exc_a and exc_b are never on
+       together.
    * - 9
      - The stray figure was signed. Finite gain makes the reading fall with
        stray, so a change of -0.5% passed a limit of 0.25%. The model
@@ -138,7 +139,7 @@ failing case, its severity, the fix and the test or run that covers it.
        is asked for.
      - Lesser
      - A 2 um PMOS with its 1.5 um dummy on the sum side (about 27 pA of off
-       PMOS leakage at 125 C).
+       PMOS leakage at 125 C), since cut to 1 um with no dummy (finding 30).
      - leak bench at 125 C and loop bench (reset loop), every corner.
    * - 15
      - The comparator synchronisers reset to "below 15%", so the first range
@@ -278,3 +279,16 @@ failing case, its severity, the fix and the test or run that covers it.
        turn off (design note 23).
      - pedestal row (every range) and fine_zero row (0.25 pF range),
        conversions 0 to 9, every corner.
+   * - 30
+     - At fast_hot the zero-input reading on the 0.25 pF range was -1.46 mV
+       against 0.5 mV, with no pedestal left. 71 pA of junction leakage
+       reached sum at 125 C: 51 pA from the p+ drains of the deselected
+       groups' series PMOS, whose plates the bypasses held on sum, and 20 pA
+       from the reset switch's sum-side PMOS and its dummy. An off PMOS drain
+       leaks about 5 pA per um of width, an NMOS drain 0.05 pA.
+     - Serious
+     - The bank's series switches join each plate to sum and are NMOS
+       alone, since sum stays at vcm, and the bypasses join the plates to
+       out, so a deselected group leaves no junction on sum. The reset
+       switch's sum-side PMOS is 1 um with no dummy (design note 24).
+     - fine_zero row (0.25 pF range, every corner), leak row.

@@ -1,0 +1,479 @@
+.. ===========================================================================
+.. datasheet.rst   Havcap capacitance readout datasheet
+.. ===========================================================================
+
+Havcap datasheet
+================
+
+1. Description
+--------------
+
+Havcap is a switched-capacitor capacitance-to-voltage readout for IHP SG13G2
+(sg13_hv devices, avdd 3.0 to 3.6 V, -40 to 125 C). It reads a capacitive
+membrane pressure sensor of about 4 pF against an on-board reference
+capacitor and converts once every 10 us:
+
+.. math::
+
+   V_{out} - V_{reset} = V_p \frac{C_x - C_{ref}}{C_f}, \qquad V_p = 1.2\ \mathrm{V}
+
+Cf is 0.25, 1 or 4 pF of cap_cmim units, chosen for each conversion by two
+window comparators and a range state machine. Full scale is 1.0 V above the
+reset level, which is sampled after the reset switch opens, so reset kT/C,
+switch injection and amplifier offset cancel in the difference of the two
+samples taken by the external ADC.
+
+The table below gives the sensitivity and span of each range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Cf
+     - Sensitivity
+     - Full scale, Cx - Cref
+     - Moves up above
+     - Moves down below
+   * - 0
+     - 0.25 pF (1 unit)
+     - 4.8 mV/fF
+     - 0.208 pF
+     - 90% of full scale
+     - (finest range)
+   * - 1
+     - 1 pF (4 units)
+     - 1.2 mV/fF
+     - 0.833 pF
+     - 90% of full scale
+     - 15% of full scale
+   * - 2
+     - 4 pF (16 units)
+     - 0.3 mV/fF
+     - 3.33 pF
+     - (coarsest range)
+     - 15% of full scale
+
+Readings stay correct up to 115% of full scale. The integrator is a
+folded-cascode amplifier with a common-source second stage and a Miller
+capacitor isolated by a source follower, with extra Miller capacitance in
+reset. The reset switch is two CMOS gates in series with the midpoint
+clamped to vcm, and the feedback bank joins each group's plate to the
+summing node through an NMOS series switch and to vout through a bypass
+while deselected.
+
+2. Ports
+--------
+
+The analog top level is havcap_core. Its logic-side controls come from
+havcap_logic through one kit buffer each, and reach the 3.3 V switches
+through level shifters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V analog supply and ground
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V logic supply of the shifters
+   * - vref
+     - in
+     - 1.2 V excitation reference (Vp)
+   * - cx_drv, cr_drv
+     - out
+     - drive plates of Cx and Cref
+   * - sum
+     - inout
+     - common plate of Cx and Cref, the integrator's summing node
+   * - vout
+     - out
+     - integrator output, 5 pF load
+   * - rst, exc_a, exc_b, sel0 to sel2, cs, cth, cmp, fast, track
+     - in
+     - 1.2 V controls from havcap_logic
+   * - hi, lo
+     - out
+     - comparator decisions at 1.2 V: hi is high above 90% and lo above
+       15% of full scale
+
+havcap_logic has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 3.2 MHz master clock, 32 slots of 312.5 ns a conversion
+   * - rst_n
+     - in
+     - asynchronous reset, active low; the first conversion after it runs
+       on 4 pF
+   * - hi, lo
+     - in
+     - comparator decisions, each registered twice
+   * - fix, fix_range[1:0]
+     - in
+     - hold the range given (0: 0.25 pF, 1: 1 pF, 2 and 3: 4 pF)
+   * - rst, exc_a, exc_b, sel[2:0], cs, cth, cmp, fast, track
+     - out
+     - switch and comparator controls
+   * - smpr, smps
+     - out
+     - ADC strobes; the ADC samples vout on their falling edges
+   * - range[1:0]
+     - out
+     - range of the conversion in progress
+
+The supplies may come up in either order, but vref must not rise more than
+0.3 V above avdd. With avdd at 0 and vref at 1.2 V, the PMOS of the
+vref-side excitation gates conduct from their p+ into their n-well, and
+vref supplies 0.97, 0.81 and 1.42 mA at tt, slow_cold and fast_hot
+(startup bench, vref_first_ua, in the run of section 4). While dvdd is absent every shifter holds its output low, so no
+switch joins vref to ground.
+
+3. Conversion timing
+--------------------
+
+Each conversion is 32 slots of the master clock. The table below lists
+what havcap_seq drives in each slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slots
+     - Phase
+     - Action
+   * - 0 to 2
+     - reset
+     - rst, exc_a and track on, new range applied at slot 0
+   * - 3
+     - reset
+     - track off, so the amplifier's + input holds vcm
+   * - 4
+     - reset level
+     - rst off
+   * - 5 to 10
+     - reset level
+     - cs on (comparators follow vout), smpr high in slot 10
+   * - 11
+     - hold
+     - exc_a still on, so no switch edge falls within a slot of smpr
+   * - 12
+     - break
+     - both excitation phases off
+   * - 13 to 25
+     - integrate
+     - exc_b on, smps high in slot 25, 4.06 us after the step
+   * - 26 to 27
+     - compare
+     - cth on, cmp high in slot 27
+   * - 28
+     - decide
+     - hi and lo registered, next range chosen
+   * - 29 to 31
+     - restore
+     - rst and track on and exc_b off at 29, exc_a on at 30
+
+The reading is the vout sample at the smps fall less the sample at the smpr
+fall, 4.69 us apart. After rst_n rises, one whole slot passes in the reset
+state before slot 0, so exc_a never turns on within a slot of an
+asynchronous reset, and fast bypasses the vcm filter resistor until then.
+The range register moves on the edge into slot 0 while the reset switch is
+closed, one range at a time. A reading above 90% of full scale never moves
+the range down, even with lo low.
+
+4. Electrical characteristics
+-----------------------------
+
+The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives
+wcs) and fast_hot (ff, 3.6 V, 125 C, passives bcs). Every figure below was
+simulated with the amplifier, the reset switch and the bank from their
+extracted layouts (capacitance only) and every other block from its
+schematic with junction areas and estimated wire loads, which the table
+calls extracted. The analog figures come from `signoff run
+signoff/havcap.toml` on a copy of the working tree at commit 092ab26,
+started 2026-12-24 08:32 UTC, and the model's from the model bench runs of
+section 5. The figures are given as tt / slow_cold / fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 36 14
+
+   * - Characteristic
+     - Limit
+     - tt / slow_cold / fast_hot
+     - View
+   * - Function: wrong conversions of the 100 kHz Cx ramp, 203 conversions
+     - 0
+     - 0 / 0 / 0
+     - extracted
+   * - Settling to 0.1% FS, 0.25 pF, 5 pF stray, -40 / 125 C (us)
+     - 4
+     - 2.26 / 2.58, 2.54 / 2.87, 2.00 / 2.30
+     - extracted
+   * - Reading change for 0 to 5 pF stray, 1 pF range (%)
+     - 0.25
+     - see below, 0.0029, 0.0034
+     - extracted
+   * - End-point INL, nine steps, 1 pF range (% FS)
+     - 0.1
+     - 0.00044 / 0.00051 / 0.00032
+     - extracted
+   * - Zero-input droop, 4 to 40 us, 125 C, 1 pF range (mV)
+     - 5
+     - 0.099 / 0.058 / 0.176
+     - extracted
+   * - Zero-input error before trim, 3 sigma about the mean, 30 samples (mV)
+     - 10
+     - 0.001 / 0.001 / 0.024
+     - extracted, mismatch
+   * - Input-referred noise, 0.25 pF, 5 pF stray, -40 / 125 C (fF rms, estimate from .noise)
+     - 0.3
+     - 0.164 / 0.228, 0.167 / 0.233, 0.162 / 0.225
+     - extracted
+   * - Supply power at typical (mW)
+     - 2.5
+     - 1.352
+     - extracted
+   * - Phase margin, worst of reset and 4 pF loops (deg)
+     - 60 or more
+     - 77.8 / 78.2 / 77.0
+     - extracted
+   * - Bias start-up after a 10 us supply ramp (us)
+     - 20
+     - 0 / 0 / 0
+     - extracted
+   * - Reset pedestal, 0.25 / 1 / 4 pF, conversions 0 to 9 (mV)
+     - 50
+     - 17.4 / 4.0 / 0.8, 24.7 / 6.0 / 1.4, 2.9 / 0.3 / 0.2
+     - extracted
+   * - Zero-input reading, 0.25 pF range, conversions 0 to 9 (mV)
+     - 0.5
+     - 0.074 / 0.138 / 0.123
+     - extracted
+   * - Reset level 20 ns after the smpr fall, 0.25 pF (mV)
+     - 0.5
+     - 0.014 / 0.005 / 0.015
+     - extracted
+   * - Supply rejection, 1 kHz to 1 MHz, 0.25 pF, -40 / 125 C (fF/mV)
+     - 0.1
+     - 0.009 / 0.010, 0.013 / 0.014, 0.025 / 0.024
+     - extracted
+   * - Excitation drive while avdd ramps without dvdd (V)
+     - 0.3
+     - 0.181 / 0.181 / 0.141
+     - extracted
+   * - Coupling from vout to sum beside the selected units (fF)
+     - 1
+     - 0.251 / 0.251 / 0.251
+     - extracted
+   * - Model against transistors, mid-scale, 1 pF range (% FS)
+     - 0.2
+     - 0.0049 / 0.0038 / 0.0091
+     - model and extracted
+
+At tt the stray bench of that run stopped with a collapsed time step, and
+it was run again at reltol 1e-4 (0.0019% at tt, 10:36 UTC, design note 28),
+the setting it now has at every corner. Every conversion of the ramp read
+within 1.43, 1.26 and 1.82 mV of Vp(Cx - Cref)/(N Cu) at tt, slow_cold and
+fast_hot, against the 10 mV band, with Cu the unit measured at the corner.
+The noise is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The curves below are the
+settling at 125 C and at slow_cold -40 C from the same run's settle bench,
+and the noise against temperature from the noise bench at four temperatures
+(`signoff sim signoff/havcap.toml noise --corner CORNER --at
+temp=-40,27,85,125`, 08:40 to 08:55 UTC). They are drawn by
+`python3 -m havcap.plots settle` and `... noise`.
+
+.. image:: settle.png
+.. image:: noise_temp.png
+
+With avdd at 0 and vref at 1.2 V, vref supplies 0.97, 0.81 and 1.42 mA
+(section 2). While dvdd is absent and avdd is up, vref supplies 13.4 to
+15.8 uA, the ladder's own current.
+
+5. Model and transfer curves
+----------------------------
+
+The Python model (havcap/model.py) computes each reading from the charge
+balance on sum. Its terms are the gain error of the amplifier's finite gain
+A0 at the range's feedback factor, 1/(1 + 1/(A0 beta)) with
+beta = Cf/(Cf + Cx + Cref + Cstray + Cplate + Cin), the settling of the
+integration against the closed-loop time constant 1/(2 pi UGF beta), the
+reset injection that is left after the reset level is subtracted, the
+leakage into sum over the 4.69 us between the samples, and the noise of the
+amplifier and of the held vcm through the two-sample filter
+4 sin^2(pi f T). Every parameter comes from a block simulation at the same
+corner, run by the model bench on the extracted amplifier, reset switch and
+bank and the schematics of the other blocks: the amplifier's gain over the
+output swing, unity-gain frequency and noise from .ac and .noise, each
+range's capacitance, plate capacitance and leakage from the bank, and the
+reset switch's injection and leakage from a transient.
+
+The table below compares the model with a four-conversion transistor run
+of the mid-scale reading on the 1 pF range (Cx = Cref + 0.417 pF) at each
+corner, and gives the main parameters. It comes from the model bench,
+`signoff sim signoff/havcap.toml model --corner CORNER -j 1`, on the
+circuit of commit 092ab26, 2026-12-24 08:45 to 09:24 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - slow_cold, -40 C
+     - fast_hot, 125 C
+     - Limit
+   * - Model reading, mid-scale, 1 pF range (V)
+     - 0.496532
+     - 0.452090
+     - 0.550601
+     -
+   * - Transistor reading, same case (V)
+     - 0.496484
+     - 0.452053
+     - 0.550510
+     -
+   * - model_agreement (% FS)
+     - 0.0049
+     - 0.0038
+     - 0.0091
+     - 0.2
+   * - model_inl, worst range (% FS, stretch row)
+     - 0.00013
+     - 0.00007
+     - 0.00070
+     - 0.05
+   * - Amplifier DC gain, reset level / lowest over the swing (dB)
+     - 110.8 / 110.0
+     - 107.6 / 107.2
+     - 122.5 / 114.6
+     -
+   * - Unity-gain frequency (MHz)
+     - 24.3
+     - 21.4
+     - 27.7
+     -
+   * - Cf, 0.25 / 1 / 4 pF range (fF)
+     - 252.1 / 1006.9 / 4025.7
+     - 276.9 / 1105.9 / 4421.6
+     - 227.4 / 908.1 / 3630.2
+     -
+   * - Leakage into sum, 1 pF range (pA)
+     - -0.10
+     - -0.01
+     - 3.93
+     -
+   * - Reset injection before smpr (fC)
+     - -1.31
+     - 2.21
+     - -5.02
+     -
+
+The readings on the ranges differ from the ideal Vp(Cx - Cref)/Cf mainly by
+the kit's capacitance corners (Cf is 0.25 pF nominal), which the ramp and
+the ADC's calibration take out. Against Vp(Cx - Cref)/(N Cu), with Cu the
+unit measured at the corner, the model at fast_hot reads within 0.2 mV on the 0.25 pF
+range and up to 2.9 mV at 115% of full scale on the 4 pF range, where the
+range ratio of the extracted bank (0.21%) shows. The curves below are the
+model's, from the parameters of the same runs
+(`python3 -m havcap.model_plots OUTPUT PARAMETERS.json ...`, which writes
+the command into each PNG).
+
+.. image:: model_transfer_range0.png
+.. image:: model_transfer_range1.png
+.. image:: model_transfer_range2.png
+.. image:: model_error_fast_hot.png
+
+The planted fault reset_dummy_halved draws the reset switch's sum-side
+dummy at half its width. It moves the model's injection parameter at tt
+from -1.31 to -48.7 fC (model bench on a patched copy, 09:39 UTC), and the
+pedestal row catches it (182 mV against 50 mV at tt on the 0.25 pF range).
+
+6. Range logic
+--------------
+
+havcap_logic is synthesised from SystemVerilog (rtl/) into the kit's 1.2 V
+cells and taken through the kit's stock OpenROAD flow to a routed layout by
+one script (havcap/flow_bench.py, flow/). The flow times the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. Its own
+LVS step (make lvs) fails as the flow is installed and is not run, and the
+kit's KLayout DRC deck is not run on the logic's GDS, so the violation count
+is the detailed router's.
+
+The table below gives the logic's figures from `signoff sim
+signoff/havcap.toml flow` and `... logic`, 2026-12-24 09:36 UTC, on the RTL
+of this datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Cells after synthesis
+     - 101 (1958 um2)
+     -
+   * - Worst setup slack, slow and fast Liberty (ns)
+     - 154.86
+     - 0 or more
+   * - Worst hold slack, slow and fast Liberty (ns)
+     - 0.132
+     - 0 or more
+   * - Routing violations after detailed route
+     - 0
+     - 0
+   * - Logic bench mismatches against its reference model, three seeds
+     - 0 of 417,984 checks
+     - 0
+   * - Unknown output bits after reset, inputs known and unknown
+     - 0 of 2,720 samples
+     - 0
+
+The logic bench (benches/logic_tb.sv) drives every range with every pair of
+hi and lo, fix with each fix_range code, resets at 19 slot positions and
+240 random conversions, and compares every output in every slot with a
+reference model of the slot table and range rule. The reset test
+(benches/logic_reset_tb.sv) asserts rst_n before the first clock edge and
+in mid-conversion, with the inputs known and unknown. The planted fault
+range_down_on_hi, the down step taken from hi in place of lo, gives 12,794
+mismatches.
+
+7. Layout
+---------
+
+The amplifier, the reset switch and the feedback bank are drawn by Magic
+Tcl scripts (layout/) from the kit's device generators. Each passes the
+kit's DRC deck and matches its schematic in LVS, and the benches simulate
+its extracted netlist (capacitance only). The amplifier's input pair is a
+common-centroid quad, and the bank's 21 units sit in a 5 by 5
+common-centroid array with four dummy corners, every unit ringed by a
+grounded shield.
+
+.. image:: ota_layout.png
+.. image:: tg_rst_layout.png
+.. image:: cf_bank_layout.png
+
+8. Open items
+-------------
+
+The items below are still open and are on the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - Electrostatic self-test driven by the excitation duty cycle
+     - later work, not built
+   * - CPU time of the ramp
+     - the ramp takes about an hour a corner on one thread against the
+       15 minutes planned, so the whole CI run is longer than the 70
+       minutes aimed at
