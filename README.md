@@ -40,7 +40,11 @@ commit 092ab26 (the circuit of this commit, before the model, logic and
 flow benches were added), started 2026-12-24 at 08:32 UTC. The stray bench
 stopped at tt in that run, and was run again with the reltol it now has
 (Design notes, note 28). The model, logic and flow figures come from their
-own benches on the working tree, 08:45 to 09:37 UTC. Rows that are not met,
+own benches on the working tree, 08:45 to 09:37 UTC. A clean-clone `.ci/run`
+of commit 16c370c, with an empty HOME and the locked limits beside it
+(10:51 UTC, 110 minutes), ended with SIGNOFF PASS for havcap, ota, tg_rst
+and cf_bank, four planted faults caught, and the same figures for every
+row that was compared. Rows that are not met,
 or not built, are listed in signoff/pending and shown as such. The margin
 is the limit less the worst figure, in the row's unit.
 
@@ -80,9 +84,9 @@ The zero-input reading on the 0.25 pF range was held at -1.46 mV at
 fast_hot by 71 pA of PMOS junction leakage into sum. The bank's series
 switches now join each group's plate to sum as NMOS alone and the bypasses
 join the plates to out, and the reset switch's sum-side PMOS is 1 um with no
-dummy, so 4 to 5 pA is left at 125 C (Design notes, note 24). The reset level steps
-by 25 mV at most when the reset switch opens (note 23), and supply ripple
-reaches the reading 0.025 fF/mV at most (note 22).
+dummy, so 4 to 5 pA is left at 125 C (Design notes, note 24). The reset
+level steps by 25 mV at most when the reset switch opens (note 23), and
+supply ripple reaches the reading 0.025 fF/mV at most (note 22).
 
 The curve below is the ramp at tt from the run above: the reading of each
 conversion and the feedback capacitor against Cx - Cref, rising and falling
