@@ -8,9 +8,23 @@ SIGNOFF ?= signoff
 RTL      = rtl/havcap_seq.sv rtl/havcap_range.sv rtl/havcap_logic.sv rtl/havcap_cosim.sv
 LOGIC_SO = build/logic/havcap_cosim.so
 
-.PHONY: all logic layout layout-plots demo test pytest signoff clean crossings solver-reference
+.PHONY: all setup logic layout layout-plots demo test pytest signoff clean crossings solver-reference
 
 all: logic layout
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# The benches' post scripts run python3 from PATH, so install into that one
+# unless PYTHON names another.
+REQUIREMENTS = build/requirements.stamp
+
+$(REQUIREMENTS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(REQUIREMENTS)
 
 # ----------------------------------------------------------------------------
 # Range logic for d_cosim
@@ -64,10 +78,10 @@ clean:
 # ----------------------------------------------------------------------------
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: setup logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -75,14 +89,16 @@ signoff: logic layout
 test: logic pytest signoff
 
 # ----------------------------------------------------------------------------
-# Demo: the ramp at typical and its plot
+# Demo: a short ramp through the three ranges at typical, and its plot
 # ----------------------------------------------------------------------------
-DEMO_RUN = build/signoff/havcap.sim.ramp/spec/ramp/tt
+# The ramp deck with demo = 1 runs 19 conversions on transistors, up through
+# every range and down again.
+DEMO_OUT = build/demo
 
-demo: logic layout
-	$(SIGNOFF) sim signoff/havcap.toml ramp --corner tt
-	$(PYTHON) -m havcap.plots ramp $(DEMO_RUN)/ramp_readings.csv build/demo/ramp_tt.png
-	@echo "plot: build/demo/ramp_tt.png"
+demo: setup logic layout
+	$(SIGNOFF) sim signoff/havcap.toml ramp --corner tt --at demo=1 -j 1 --out $(DEMO_OUT)
+	$(PYTHON) -m havcap.plots ramp $(DEMO_OUT)/spec/ramp/tt_demo_1.0/ramp_readings.csv $(DEMO_OUT)/ramp_tt.png
+	@echo "plot: $(DEMO_OUT)/ramp_tt.png"
 
 # ----------------------------------------------------------------------------
 # Sweeps outside CI

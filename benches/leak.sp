@@ -7,10 +7,10 @@
 * Slots of 3.125 us give 50 us of integration from slot 13. The first
 * conversion after reset is read.
 .param tclk      = 3.125u
-.param t_release = {16*tclk + 100n}
+.param t_release = {4*tclk + 100n}
 .param cref_val  = 4p
 .param stray     = 5p
-.param tstop     = {(18 + 13)*tclk + 45u}
+.param tstop     = {(6 + 13)*tclk + 45u}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

@@ -1,14 +1,14 @@
-* offset: zero-input reading of the fourth conversion, 1 pF range
+* offset: zero-input reading of the first conversion, 1 pF range
 * ============================================================================
 * offset.sp   Zero-input error before trim, 1 pF range
 * ============================================================================
 .include $ROOT/benches/havcap_rig.inc
 
 .param tclk      = 312.5n
-.param t_release = {64*tclk + 100n}
+.param t_release = {24*tclk + 100n}
 .param cref_val  = 4p
 .param stray     = 5p
-.param tstop     = {66*tclk + 3*32*tclk + 27*tclk}
+.param tstop     = {26*tclk + 26*tclk + 100n}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}
@@ -28,7 +28,7 @@ cstray    sum_plate 0 {stray}
 .control
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1)
-tran 5n $&tstop uic
+tran 20n $&tstop uic
 write offset.raw v(vout) v(smpr) v(smps) v(range0) v(range1)
 .endc
 .end

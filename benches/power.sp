@@ -6,13 +6,13 @@
 
 .param tclk      = 312.5n
 .param tconv     = {32*tclk}
-.param t_release = {64*tclk + 100n}
-.param t_slot0   = {66*tclk}
+.param t_release = {24*tclk + 100n}
+.param t_slot0   = {26*tclk}
 .param cref_val  = 4p
 .param cx_val    = {cref_val + 0.5 * 1p / 1.2}
 .param stray     = 5p
-.param t_from    = {t_slot0 + 2*tconv}
-.param t_to      = {t_slot0 + 6*tconv}
+.param t_from    = {t_slot0 + tconv}
+.param t_to      = {t_slot0 + 5*tconv}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}
@@ -33,7 +33,7 @@ cstray    sum_plate 0 {stray}
 .control
 save v(xsources.avdd_src) v(xsources.dvdd_src) v(xsources.vref_src)
 + i(v.xsources.vavdd) i(v.xsources.vdvdd) i(v.xsources.vvref)
-tran 5n $&t_to uic
+tran 20n $&t_to uic
 let p_avdd = -v(xsources.avdd_src) * i(v.xsources.vavdd)
 let p_dvdd = -v(xsources.dvdd_src) * i(v.xsources.vdvdd)
 let p_vref = -v(xsources.vref_src) * i(v.xsources.vvref)

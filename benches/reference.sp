@@ -7,8 +7,8 @@
 
 .param tclk      = 312.5n
 .param tconv     = {32*tclk}
-.param t_release = {64*tclk + 100n}
-.param t_slot0   = {66*tclk}
+.param t_release = {24*tclk + 100n}
+.param t_slot0   = {26*tclk}
 .param t_first   = {t_slot0 + tclk + 50n}
 .param tedge     = 20n
 .param cref_val  = 4p

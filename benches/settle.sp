@@ -6,11 +6,11 @@
 
 * The clock runs four times slower, so integration lasts 16.25 us.
 .param tclk      = 1.25u
-.param t_release = {16*tclk + 100n}
+.param t_release = {6*tclk + 100n}
 .param cref_val  = 4p
 .param cx_val    = {cref_val + 0.9 * 0.25p / 1.2}
 .param stray     = 5p
-.param tstop     = {(18 + 32 + 28)*tclk}
+.param tstop     = {(8 + 28)*tclk}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

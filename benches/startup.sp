@@ -7,12 +7,12 @@
 .param tclk      = 312.5n
 .param tconv     = {32*tclk}
 .param t_ramp    = 10u
-.param t_dvdd    = 40u
-.param t_release = {192*tclk + 100n}
+.param t_dvdd    = 25u
+.param t_release = {96*tclk + 100n}
 .param cref_val  = 4p
 .param cx_val    = {cref_val + 0.5 * 1p / 1.2}
 .param stray     = 5p
-.param tstop     = {t_release + 2*tclk + 6*tconv}
+.param tstop     = {t_release + 2*tclk + tconv + 26*tclk + 100n}
 .param t_first   = 6u
 .param t_settled = 4u
 

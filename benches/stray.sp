@@ -5,11 +5,11 @@
 .include $ROOT/benches/havcap_rig.inc
 
 .param tclk      = 312.5n
-.param t_release = {64*tclk + 100n}
+.param t_release = {24*tclk + 100n}
 .param cref_val  = 4p
 .param cx_val    = {cref_val + 0.9 * 1p / 1.2}
 .param stray     = 0
-.param tstop     = {66*tclk + 3*32*tclk + 11*tclk}
+.param tstop     = {26*tclk + 26*tclk + 100n}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

@@ -15,14 +15,9 @@ XP2  b    a    avdd avdd sg13_hv_pmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps
 
 * missing supply keeper
 * Without dvdd both pull-downs are off and the latch could keep out high.
-* The keeper raises a, so the latch falls to out low. It draws a few nA,
-* and only while in is high. XPD2 and XPK sit in wells of their own. The
-* edges of in reach k2 through the keeper's gate, and the two diodes would
-* rectify them until k2 stood above avdd, so XNKD lets k2 down again.
-XPD1 k1   k1   avdd avdd sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; two drops cut the current with in high
-XPD2 k2   k2   k1   k1   sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPK  a    in   k2   k2   sg13_hv_pmos w=0.3u l=40u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 39 nA at fast_hot, flips in 2 us cold
-XNKD k2   k2   avss avss sg13_hv_nmos w=0.3u l=20u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; returns the charge in's edges put on k2
+* The keeper raises a, so the latch falls to out low. With in high it draws
+* 0.2 to 0.3 uA against XM1.
+XPK  a    in   avdd avdd sg13_hv_pmos w=0.3u l=40u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; flips the latch in 40 ns once dvdd is lost
 
 * power-up preset
 * While avdd ramps without dvdd, a and b float and the latch can start with

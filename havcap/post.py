@@ -12,7 +12,6 @@ from . import measure, ramp
 from .signals import crossings, sample
 from .raw import read_raw, vector
 
-RAMP_CONVERSIONS = 203
 REFERENCE_VOLTS = 1.2
 REFERENCE_CX = 4e-12
 
@@ -43,13 +42,17 @@ def logic_level():
 
 def ramp_figures(folder):
     data = read_raw(folder / "ramp.raw")
-    unit = read_values(folder / "ramp_unit.txt")["cu_farad"]
+    values = read_values(folder / "ramp_unit.txt")
+    unit = values["cu_farad"]
+    expected = len(ramp.demo_sequence() if values["demo"] else ramp.graded_sequence())
+    if values["conversions"] != expected:
+        raise SystemExit(f"ramp: the deck ran {values['conversions']:.0f} conversions, its table has {expected}")
     time = vector(data, "time")
     items = ramp.conversions(
         time, vector(data, "vout"), vector(data, "smpr"), vector(data, "smps"),
         vector(data, "range0"), vector(data, "range1"), vector(data, "cx_value"),
         logic_level())
-    wrong = ramp.judge(items, REFERENCE_VOLTS, REFERENCE_CX, unit, RAMP_CONVERSIONS)
+    wrong = ramp.judge(items, REFERENCE_VOLTS, REFERENCE_CX, unit, expected)
 
     with open(folder / "ramp_readings.csv", "w") as table:
         table.write("conversion,cx_minus_cref_pf,range,reading_v,next_range\n")
@@ -93,15 +96,15 @@ def reading_list(folder, name, count):
 
 
 def stray_figures(folder):
-    without = reading_list(folder, "stray_0p.raw", 3)[2]
-    with_stray = reading_list(folder, "stray_5p.raw", 3)[2]
+    without = reading_list(folder, "stray_0p.raw", 1)[0]
+    with_stray = reading_list(folder, "stray_5p.raw", 1)[0]
     print(f"reading_0p_v = {without:.6f}")
     print(f"reading_5p_v = {with_stray:.6f}")
     print(f"change_pct = {measure.change_pct(without, with_stray):.5f}")
 
 
 def inl_figures(folder):
-    values = reading_list(folder, "inl.raw", 12)[3:12]
+    values = reading_list(folder, "inl.raw", 9)[:9]
     for step, value in enumerate(values):
         print(f"inl_step{step}_v = {value:.6f}")
     print(f"inl_pct = {measure.endpoint_inl_pct(values):.5f}")
@@ -118,11 +121,11 @@ def leak_figures(folder):
 
 
 def offset_figures(folder):
-    value = reading_list(folder, "offset.raw", 4)[3]
+    value = reading_list(folder, "offset.raw", 1)[0]
     print(f"zero_mv = {value * 1e3:.4f}")
 
 
-PEDESTAL_CONVERSIONS = 10
+PEDESTAL_RANGES = (3, 2, 2)                  # conversions on 0.25, 1 and 4 pF, in that order
 STROBE_LAG = 20e-9
 
 
@@ -130,22 +133,30 @@ def pedestal_figures(folder):
     data, time = transient(folder, "pedestal.raw")
     level = logic_level()
     vout = vector(data, "vout")
-    steps = measure.reset_steps(time, vout, vector(data, "xrig.rst"), vector(data, "smpr"), level)
-    values = measure.readings(time, vout, vector(data, "smpr"), vector(data, "smps"), level)
-    if len(steps) < PEDESTAL_CONVERSIONS or len(values) < PEDESTAL_CONVERSIONS:
-        raise SystemExit(f"pedestal: {len(steps)} resets and {len(values)} readings, "
-                         f"{PEDESTAL_CONVERSIONS} expected")
-    steps = steps[:PEDESTAL_CONVERSIONS]
-    values = values[:PEDESTAL_CONVERSIONS]
-    for number, (step, value) in enumerate(zip(steps, values)):
-        print(f"conversion {number}: step {step * 1e3:+.3f} mV, reading {value * 1e3:+.4f} mV")
+    smpr = vector(data, "smpr")
+    steps = measure.reset_steps(time, vout, vector(data, "xrig.rst"), smpr, level)
+    values = measure.readings(time, vout, smpr, vector(data, "smps"), level)
+    strobes = crossings(time, smpr, level, -1)
+    count = sum(PEDESTAL_RANGES)
+    if min(len(steps), len(values), len(strobes)) < count:
+        raise SystemExit(f"pedestal: {len(steps)} resets and {len(values)} readings, {count} expected")
+    codes = ramp.range_codes(vector(data, "range0"), vector(data, "range1"), level)
+    ranges = [int(codes[np.searchsorted(time, strobe)]) for strobe in strobes[:count]]
+    expected = [code for code, number in enumerate(PEDESTAL_RANGES) for _ in range(number)]
+    if ranges != expected:
+        raise SystemExit(f"pedestal: ranges {ranges}, {expected} expected")
+    steps = steps[:count]
+    values = values[:count]
+    for number, (code, step, value) in enumerate(zip(ranges, steps, values)):
+        print(f"conversion {number}: range {code}, step {step * 1e3:+.3f} mV, reading {value * 1e3:+.4f} mV")
+    fine = [number for number, code in enumerate(ranges) if code == 0]
     print(f"pedestal_mv = {max(abs(step) for step in steps) * 1e3:.4f}")
-    print(f"zero_mv = {max(abs(value) for value in values) * 1e3:.4f}")
+    print(f"zero_mv = {max(abs(values[number]) for number in fine) * 1e3:.4f}")
 
     # An ADC strobe that lags smpr by 20 ns must see the same reset level.
-    strobes = crossings(time, vector(data, "smpr"), level, -1)[:PEDESTAL_CONVERSIONS]
-    before = sample(time, vout, strobes)
-    after = sample(time, vout, strobes + STROBE_LAG)
+    fine_strobes = strobes[fine]
+    before = sample(time, vout, fine_strobes)
+    after = sample(time, vout, fine_strobes + STROBE_LAG)
     print(f"strobe_hold_mv = {np.max(np.abs(after - before)) * 1e3:.4f}")
 
 
@@ -232,7 +243,7 @@ def loop_figures(folder):
 
 
 STARTUP_RAMP_END = 10e-6
-STARTUP_RELEASE = 192 * 312.5e-9 + 100e-9
+STARTUP_RELEASE = 96 * 312.5e-9 + 100e-9
 STARTUP_IDEAL = 0.5
 
 

@@ -1,6 +1,9 @@
 # ============================================================================
 # test_ramp.py   Tests of the conversion judgement
 # ============================================================================
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -109,3 +112,74 @@ def test_conversions_from_waveforms():
     # Swapped strobes give the negative of the reading.
     swapped = ramp.conversions(time, vout, smps, smpr, bit0, bit1, cx, 0.6)
     assert swapped[0].reading < 0
+
+
+# ----------------------------------------------------------------------------
+# Graded ramp
+# ----------------------------------------------------------------------------
+DECK = Path(__file__).resolve().parent.parent / "benches" / "ramp.sp"
+
+
+def test_deck_holds_the_graded_table():
+    sequence = ramp.graded_sequence()
+    table = ramp.deck_table(DECK)
+    assert len(table) == len(sequence)
+    assert np.allclose(table, sequence, rtol=0, atol=1e-19)
+    count = re.search(r"^\.param conversions = \{demo \? (\d+) : (\d+)\}$", DECK.read_text(), re.M)
+    assert count and int(count.group(2)) == len(sequence)
+    assert int(count.group(1)) == len(ramp.demo_sequence())
+    assert np.allclose(ramp.deck_table(DECK, "demo_table"), ramp.demo_sequence(), rtol=0, atol=1e-19)
+
+
+def test_demo_visits_every_range_both_ways():
+    code = 2
+    visits = []
+    for delta in ramp.demo_sequence():
+        visits.append(code)
+        code = ramp.ideal_next(code, delta)
+    peak = ramp.demo_sequence().index(max(ramp.demo_sequence()))
+    assert set(visits[3:peak + 1]) == {0, 1, 2}
+    assert set(visits[peak:]) == {0, 1, 2}
+
+
+def test_graded_ramp_keeps_its_rules():
+    sequence = ramp.graded_sequence()
+    assert ramp.grading_faults(sequence) == []
+    assert 60 <= len(sequence) <= 80
+    assert max(sequence) == pytest.approx(3e-12)
+
+
+def without_rising(sequence, low, high):
+    peak = sequence.index(max(sequence))
+    return [value for number, value in enumerate(sequence)
+            if number > peak or not low < value < high]
+
+
+def test_coarse_step_beside_a_threshold_is_caught():
+    # 183.3 to 204.2 fF in one step on the 0.25 pF range, across its up threshold
+    faults = ramp.grading_faults(without_rising(ramp.graded_sequence(), 184e-15, 204e-15))
+    assert any("conversion" in fault and "step of" in fault and "on range 0" in fault for fault in faults)
+
+
+def test_missing_guard_band_reading_is_caught():
+    faults = ramp.grading_faults(without_rising(ramp.graded_sequence(), 180e-15, 194e-15))
+    assert any("187.5 fF (up)" in fault for fault in faults)
+
+
+def test_thirty_femtofarad_steps_break_the_fine_range():
+    old = [0.0] * 3 + [k * 30e-15 for k in range(1, 101)] + [k * 30e-15 for k in range(99, -1, -1)]
+    faults = ramp.grading_faults(old)
+    assert any("on range 0" in fault for fault in faults)
+
+
+def test_garbled_table_fails(tmp_path):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text(".func cx_table(k) {pwl(k,\n+ 0, 0.0, 1, x12)}\n")
+    with pytest.raises(ValueError):
+        ramp.deck_table(deck)
+    deck.write_text(".func cx_table(k) {pwl(k,\n+ 0, 0.0, 2, 10.0)}\n")
+    with pytest.raises(ValueError):
+        ramp.deck_table(deck)
+    deck.write_text("* no table\n")
+    with pytest.raises(ValueError):
+        ramp.deck_table(deck)
