@@ -90,3 +90,19 @@ vavdd  avdd 0 {vdd}
 xladder vref t_hi t_lo vcm vcm_div 0 avdd avdd 0 ladder
 xhold   vcm hold avdd 0 avdd 0 vcm_hold
 .ends vcm_case
+
+* ----------------------------------------------------------------------------
+* vcm hold open, integrate state
+* ----------------------------------------------------------------------------
+* The held node is kept at vcm by its source, which carries the leakage and,
+* with drive=1, the node's capacitance.
+.subckt hold_case params: drive=0 rdrv=2k
+vavdd  avdd 0 {vdd}
+vvcm   vcm  0 {vcm}
+vhold  hold 0 dc {vcm} ac {drive}
+vtrk   track_drv  0 0
+vtrkb  trackb_drv 0 {vdd}
+rtrk   track_drv  track  {rdrv}
+rtrkb  trackb_drv trackb {rdrv}
+xdut   vcm hold track trackb avdd 0 vcm_hold
+.ends hold_case

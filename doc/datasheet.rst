@@ -274,9 +274,13 @@ section 5. The figures are given as tt / slow_cold / fast_hot.
      - 1
      - 0.251 / 0.251 / 0.251
      - extracted
-   * - Model against transistors, mid-scale, 1 pF range (% FS)
+   * - Model against transistors, 90% of full scale, 0.25 pF, 5 pF stray (% FS)
      - 0.2
-     - 0.0049 / 0.0038 / 0.0091
+     - 0.0100 / 0.0103 / 0.0318
+     - model and extracted
+   * - Model against transistors, zero-input droop at 125 C, 1 pF range (mV)
+     - 0.05
+     - 0.00000 / 0.00023 / 0.00069
      - model and extracted
 
 At tt the stray bench of that run stopped with a collapsed time step, and
@@ -308,20 +312,35 @@ A0 at the range's feedback factor, 1/(1 + 1/(A0 beta)) with
 beta = Cf/(Cf + Cx + Cref + Cstray + Cplate + Cin), the settling of the
 integration against the closed-loop time constant 1/(2 pi UGF beta), the
 reset injection that is left after the reset level is subtracted, the
-leakage into sum over the 4.69 us between the samples, and the noise of the
-amplifier and of the held vcm through the two-sample filter
-4 sin^2(pi f T). Every parameter comes from a block simulation at the same
-corner, run by the model bench on the extracted amplifier, reset switch and
-bank and the schematics of the other blocks: the amplifier's gain over the
-output swing, unity-gain frequency and noise from .ac and .noise, each
-range's capacitance, plate capacitance and leakage from the bank, and the
-reset switch's injection and leakage from a transient.
+leakage into sum over the 4.69 us between the samples, the drift of the held
+vcm while the track switch is open, which sum follows with the noise gain
+Ctot/Cf, and the noise of the amplifier and of the held vcm through the
+two-sample filter 4 sin^2(pi f T). Every parameter comes from a block
+simulation at the same corner, run by the model bench on the extracted
+amplifier, reset switch and bank and the schematics of the other blocks:
+the amplifier's gain over the output swing, unity-gain frequency and noise
+from .ac and .noise, each range's capacitance, plate capacitance and leakage
+from the bank, the reset switch's injection and leakage from a transient,
+and the hold's capacitance and leakage with its track switch open. Vp is
+vref as the transistor run of the core reads it at smps, and the wire loads
+on sum and on the held node are read from havcap_core as the rig includes
+it.
 
-The table below compares the model with a four-conversion transistor run
-of the mid-scale reading on the 1 pF range (Cx = Cref + 0.417 pF) at each
-corner, and gives the main parameters. It comes from the model bench,
-`signoff sim signoff/havcap.toml model --corner CORNER -j 1`, on the
-circuit of commit 092ab26, 2026-12-24 08:45 to 09:24 UTC.
+The model bench compares the model with two transistor runs at each corner.
+The first reads the second conversion on the 0.25 pF range at 90% of full
+scale (Cx = Cref + 0.1875 pF) with 5 pF of stray, where the gain error is
+0.05 to 0.17 mV. In four-conversion runs of the same deck the first
+conversion after power-up read 0.050, 0.077 and 0.029 mV below the fourth at
+tt, slow_cold and fast_hot, and the second and third agreed with the fourth
+within 0.0002 mV. The second run is
+the leak bench's own deck at 125 C, whose zero-input droop from 4 to 40 us
+after the step is set against the model's. The drift of the held vcm
+carries about a sixth of that droop (0.016 mV at tt), and the droop row
+fails for a model without leakage, since the smallest droop is 0.058 mV.
+
+The table below gives both comparisons and the main parameters. It comes
+from the model bench, `signoff sim signoff/havcap.toml model --corner CORNER
+-j 1`, 2026-12-24 22:04 to 22:13 UTC, on the circuit of commit 894765e.
 
 .. list-table::
    :header-rows: 1
@@ -331,21 +350,36 @@ circuit of commit 092ab26, 2026-12-24 08:45 to 09:24 UTC.
      - slow_cold, -40 C
      - fast_hot, 125 C
      - Limit
-   * - Model reading, mid-scale, 1 pF range (V)
-     - 0.496532
-     - 0.452090
-     - 0.550601
+   * - Model reading, 90% of full scale, 0.25 pF range, 5 pF stray (V)
+     - 0.892189
+     - 0.812422
+     - 0.989172
      -
    * - Transistor reading, same case (V)
-     - 0.496484
-     - 0.452053
-     - 0.550510
+     - 0.892089
+     - 0.812318
+     - 0.988854
      -
    * - model_agreement (% FS)
-     - 0.0049
-     - 0.0038
-     - 0.0091
+     - 0.0100
+     - 0.0103
+     - 0.0318
      - 0.2
+   * - Model droop, zero input, 4 to 40 us, 125 C, 1 pF range (mV)
+     - 0.0985
+     - 0.0577
+     - 0.1765
+     -
+   * - Transistor droop, the leak bench's deck (mV)
+     - 0.0985
+     - 0.0579
+     - 0.1758
+     -
+   * - Droop difference, signed changes (mV)
+     - 0.00000
+     - 0.00023
+     - 0.00069
+     - 0.05
    * - model_inl, worst range (% FS, stretch row)
      - 0.00013
      - 0.00007
@@ -371,6 +405,21 @@ circuit of commit 092ab26, 2026-12-24 08:45 to 09:24 UTC.
      - -0.01
      - 3.93
      -
+   * - Leakage into sum, 1 pF range, at 125 C (pA)
+     - 2.31
+     - 1.37
+     - 3.93
+     -
+   * - Held vcm, capacitance (pF) and leakage at 125 C (pA)
+     - 5.18 / -0.160
+     - 5.68 / -0.156
+     - 4.69 / -0.171
+     -
+   * - vref at smps in the transistor run (V)
+     - 1.199927
+     - 1.199933
+     - 1.199921
+     -
    * - Reset injection before smpr (fC)
      - -1.31
      - 2.21
@@ -393,9 +442,14 @@ the command into each PNG).
 .. image:: model_error_fast_hot.png
 
 The planted fault reset_dummy_halved draws the reset switch's sum-side
-dummy at half its width. It moves the model's injection parameter at tt
-from -1.31 to -48.7 fC (model bench on a patched copy, 09:39 UTC), and the
-pedestal row catches it (182 mV against 50 mV at tt on the 0.25 pF range).
+dummy at half its width, and the pedestal row catches it (182 mV against
+50 mV at tt on the 0.25 pF range). Its injection cancels in the reading, so
+the model's reading does not move. The smaller dummy leaks less out of sum,
+which raises the model's leakage into sum at 125 C on the 1 pF range from
+2.31 to 4.14 pA and its droop from 0.099 to 0.164 mV at tt, and the leak
+bench's deck follows within 0.0001 mV. The transistor reading moves by
+0.43 mV, and the agreement from 0.010 to 0.033% of full scale (model bench
+on a patched copy at tt, 22:00 UTC).
 
 6. Range logic
 --------------

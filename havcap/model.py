@@ -14,11 +14,9 @@ from .measure import endpoint_inl_pct, two_sample_noise
 # ----------------------------------------------------------------------------
 # Bench conditions and conversion timing
 # ----------------------------------------------------------------------------
-REFERENCE_VOLTS  = 1.2                          # Vp
 FULL_SCALE_VOLTS = 1.0
 REFERENCE_CX     = 4e-12                        # Cref
 STRAY            = 5e-12
-SUM_WIRE         = 60e-15                       # estimated wire load on sum in havcap_core
 NOMINAL_CF       = (0.25e-12, 1e-12, 4e-12)
 SLOT             = 312.5e-9
 RESET_TO_STEP    = 2 * SLOT                     # smpr fall to the excitation step
@@ -42,9 +40,13 @@ class BlockParameters:
     Levels are vout above the reset level. Bank entries hold one tuple for
     each range (0.25, 1 and 4 pF). Capacitances are taken through the block's
     ports with the other ports at AC ground, and currents and charges are
-    positive into sum.
+    positive into sum, or into the held node for the hold. The reference
+    voltage and the wire loads are those of the core deck.
     """
     temp: float
+    reference_volts: float       # Vp, vref as the core deck ran it
+    sum_wire: float              # wire load on sum in havcap_core
+    hold_wire: float             # wire load on the held + input
     levels: tuple
     open_loop_gain: tuple        # DC gain at each level
     unity_gain_hz: float
@@ -58,6 +60,8 @@ class BlockParameters:
     switch_leak: tuple
     switch_injection: float      # opening to smpr, cancels in the reading
     switch_tail: float           # smpr to smps, less the leakage
+    hold_cap: float              # held node of vcm_hold, track open
+    hold_leak: float             # into the held node, track open
     noise_frequency: tuple
     amp_noise: tuple             # input-referred, V/rtHz
     vcm_noise: tuple             # at the held + input, V/rtHz
@@ -96,6 +100,12 @@ class BlockParameters:
             raise ModelError("unity-gain frequency must be positive")
         if np.any(np.asarray(self.bank_cf) <= 0):
             raise ModelError("feedback capacitance must be positive")
+        if not self.reference_volts > 0:
+            raise ModelError("reference voltage must be positive")
+        if not (self.sum_wire >= 0 and self.hold_wire >= 0):
+            raise ModelError("wire loads must not be negative")
+        if not self.hold_cap > 0:
+            raise ModelError("hold capacitance must be positive")
 
 
 @dataclass(frozen=True)
@@ -196,8 +206,18 @@ def leak_row(params, range_index):
 
 def sum_capacitance(params, range_index, cx, cref=REFERENCE_CX, stray=STRAY):
     """Everything on sum, the feedback capacitor included."""
-    return (cx + cref + stray + SUM_WIRE + params.bank_sum[range_index]
+    return (cx + cref + stray + params.sum_wire + params.bank_sum[range_index]
             + params.switch_sum + params.amp_input)
+
+
+def hold_capacitance(params):
+    """The held node, with the amplifier's + input as the twin of its - input."""
+    return params.hold_cap + params.hold_wire + params.amp_input
+
+
+def hold_drift(params, seconds):
+    """Change of the held + input over seconds with the track switch open."""
+    return params.hold_leak * seconds / hold_capacitance(params)
 
 
 def feedback_factor(params, range_index, cx, cref=REFERENCE_CX, stray=STRAY):
@@ -213,7 +233,8 @@ def unit_capacitance(params):
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
-def _solve(cx, range_index, params, cref, stray, gain=True, settling=True, late=True):
+def _solve(cx, range_index, params, cref, stray, gain=True, settling=True, late=True,
+           integration=STEP_TO_SIGNAL):
     feedback = feedback_row(params, range_index)
     leak = leak_row(params, range_index)
     inverse_gain = 1.0 / np.asarray(params.open_loop_gain, dtype=float)
@@ -222,8 +243,9 @@ def _solve(cx, range_index, params, cref, stray, gain=True, settling=True, late=
 
     settled = 1.0
     if settling:
-        settled = -math.expm1(-2 * math.pi * params.unity_gain_hz * beta * STEP_TO_SIGNAL)
-    signal = REFERENCE_VOLTS * (cx - cref) * settled
+        settled = -math.expm1(-2 * math.pi * params.unity_gain_hz * beta * integration)
+    signal = params.reference_volts * (cx - cref) * settled
+    drift = hold_drift(params, RESET_TO_STEP + integration) if late else 0.0
 
     def balance(reading):
         stored = _area(params, feedback, reading)
@@ -231,8 +253,8 @@ def _solve(cx, range_index, params, cref, stray, gain=True, settling=True, late=
         arrived = 0.0
         if late:
             arrived = (params.switch_tail + _at_level(params, leak, 0.0) * RESET_TO_STEP
-                       + _at_level(params, leak, reading) * STEP_TO_SIGNAL)
-        return stored + moved + arrived - signal
+                       + _at_level(params, leak, reading) * integration)
+        return stored + moved + arrived - signal - total * drift
 
     low, high = -2.0, 3.0
     if not balance(low) < 0 < balance(high):
@@ -252,7 +274,9 @@ def reading(cx, range_index, params, temp, cref=REFERENCE_CX, stray=STRAY):
     Ctot is everything on sum, Cf included. Q_late is the charge that
     reaches sum after smpr: the reset switch's injection tail and the
     leakage at the reset level for RESET_TO_STEP and at D for
-    STEP_TO_SIGNAL. The settling factor is first order,
+    STEP_TO_SIGNAL. The held + input drifts by h over both, which sum
+    follows, so Ctot h joins the right-hand side. The settling factor is
+    first order,
 
         s = 1 - exp(-t / tau),   tau = 1 / (2 pi UGF beta),   beta = Cf / Ctot
 
@@ -262,6 +286,19 @@ def reading(cx, range_index, params, temp, cref=REFERENCE_CX, stray=STRAY):
     return _solve(cx, range_index, params.at(temp), cref, stray)
 
 
+def droop(range_index, params, temp, start, end, cx=REFERENCE_CX, cref=REFERENCE_CX, stray=STRAY):
+    """Change of vout from start to end after the excitation step, in volts.
+
+    The reading's charge balance solved at both times, so the leakage into
+    sum and the drift of the held input act as they do in a conversion. With
+    Cx = Cref it is the zero-input droop.
+    """
+    block = params.at(temp)
+    first = _solve(cx, range_index, block, cref, stray, integration=start)
+    last = _solve(cx, range_index, block, cref, stray, integration=end)
+    return last - first
+
+
 def reading_terms(cx, range_index, params, temp, cref=REFERENCE_CX, stray=STRAY):
     """The reading and the part of it that each term moves, in volts."""
     block = params.at(temp)
@@ -269,22 +306,23 @@ def reading_terms(cx, range_index, params, temp, cref=REFERENCE_CX, stray=STRAY)
     cf = _at_level(block, feedback_row(block, range_index), 0.0)
     return {
         "reading": full,
-        "ideal": REFERENCE_VOLTS * (cx - cref) / cf,
+        "ideal": block.reference_volts * (cx - cref) / cf,
         "gain": full - _solve(cx, range_index, block, cref, stray, gain=False),
         "settling": full - _solve(cx, range_index, block, cref, stray, settling=False),
         "late_charge": full - _solve(cx, range_index, block, cref, stray, late=False),
     }
 
 
-def full_scale_span(range_index):
+def full_scale_span(range_index, reference_volts):
     """Cx - Cref at full scale on the nominal feedback capacitor."""
-    return FULL_SCALE_VOLTS * NOMINAL_CF[range_index] / REFERENCE_VOLTS
+    return FULL_SCALE_VOLTS * NOMINAL_CF[range_index] / reference_volts
 
 
 def transfer_curve(range_index, params, temp, top=TOP_OF_RANGE, points=47, cref=REFERENCE_CX,
                    stray=STRAY):
     """(Cx - Cref, reading) from zero to top times full scale."""
-    delta = np.linspace(0.0, top * full_scale_span(range_index), points)
+    span = full_scale_span(range_index, params.at(temp).reference_volts)
+    delta = np.linspace(0.0, top * span, points)
     values = np.array([reading(cref + step, range_index, params, temp, cref, stray) for step in delta])
     return delta, values
 
@@ -329,4 +367,4 @@ def noise(params, temp, range_index=0, cx=REFERENCE_CX, cref=REFERENCE_CX, stray
     resampled = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(output)))
     rms = two_sample_noise(fine, resampled, SAMPLE_INTERVAL)
     cf = _at_level(block, feedback_row(block, range_index), 0.0)
-    return rms, rms * cf / REFERENCE_VOLTS
+    return rms, rms * cf / block.reference_volts

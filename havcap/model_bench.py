@@ -11,18 +11,19 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .measure import readings
-from .post import logic_level, read_table, read_values
+from .measure import readings, strobe_pairs
+from .post import LEAK_END, LEAK_START, leak_change, logic_level, read_table, read_values
 from .raw import read_raw, vector
-from .signals import crossings, sample
+from .signals import sample
 
 ROOT = Path(__file__).resolve().parent.parent
 
 LEVELS         = (0.0, 0.3, 0.6, 0.9, 1.2)    # vout above the reset level, V
 TEMPERATURES   = (-40.0, 27.0, 125.0)
 CAPACITANCE_HZ = 1e6
-CORE_READING   = 3                            # fourth conversion, as the offset bench
-CORE_RANGE     = 1
+CORE_RANGE     = 0
+LEAK_RANGE     = 1
+LEAK_TEMP      = 125.0
 
 PORTS = {
     "ota":        "inp inn out rst rstb ibn ibp avdd avss",
@@ -88,6 +89,59 @@ def resolve_root(path):
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(lines)
+
+
+def subcircuit_body(text, name):
+    """Element lines of one .subckt, continuation lines joined and comments dropped."""
+    joined = re.sub(r"\n\+", " ", text)
+    body, inside = [], False
+    for line in joined.splitlines():
+        line = line.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.lower().split()
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name:
+            inside = True
+        elif inside and fields[0] == ".ends":
+            return body
+        elif inside:
+            body.append(line)
+    raise BenchError(f"netlist has no subcircuit {name}")
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?f?", text.lower())
+    if not match:
+        raise BenchError(f"unreadable value '{text}'")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def wire_load(text, subcircuit, node):
+    """Capacitance of the cparasitic wire loads and capacitors on node inside subcircuit."""
+    total, count = 0.0, 0
+    for line in subcircuit_body(text, subcircuit):
+        fields = line.split()
+        lower = [field.lower() for field in fields]
+        if lower[0].startswith("x") and "cparasitic" in lower:
+            model_at = lower.index("cparasitic")
+            nodes = lower[1:model_at]
+            values = [field.split("=", 1)[1] for field in lower[model_at + 1:] if field.startswith("c=")]
+        elif lower[0].startswith("c") and len(fields) >= 4:
+            nodes, values = lower[1:3], [lower[3]]
+        else:
+            continue
+        if node not in nodes:
+            continue
+        if len(values) != 1:
+            raise BenchError(f"{fields[0]}: no capacitance on the line")
+        total += spice_number(values[0])
+        count += 1
+    if count == 0:
+        raise BenchError(f"{subcircuit} has no wire load on {node}")
+    return total
 
 
 def with_corner(template_text, env, temp=None):
@@ -156,7 +210,7 @@ def table_file(path, names, rows=None):
 # ----------------------------------------------------------------------------
 # Block deck
 # ----------------------------------------------------------------------------
-def blocks_text(env, temp):
+def blocks_text(env, temp, reference_volts):
     ranges = range(len(model.NOMINAL_CF))
     lines = ["* model_blocks: amplifier, bank, reset switch and vcm at one temperature",
              ".param vcm = {0.45*vdd}",
@@ -173,7 +227,8 @@ def blocks_text(env, temp):
     for index, level in enumerate(LEVELS):
         lines.append(f"xswitch{index} switch_case level={level:g}")
     lines += ["xswitch_sum switch_case drive_sum=1",
-              "vvref vref 0 dc 1.2 ac 1",
+              "xhold hold_case drive=1",
+              f"vvref vref 0 dc {reference_volts:.9g} ac 1",
               "xvcm vref hold vcm_case",
               "* The reset-mode plate in the amplifier floats while rst is low.",
               ".option rshunt=1e15"]
@@ -191,6 +246,8 @@ def blocks_text(env, temp):
     for index in range(len(LEVELS)):
         control.append(f"let switch{index}_leak = i(v.xswitch{index}.vsum)")
         op_names.append(f"switch{index}_leak")
+    control.append("let hold_leak = i(v.xhold.vhold)")
+    op_names.append("hold_leak")
     control.append(f"print {' '.join(op_names)} > model_op.txt")
 
     # open-loop gain
@@ -218,8 +275,9 @@ def blocks_text(env, temp):
         cap_names.append(f"switch{index}_cf")
     control += ["let switch_sum = -imag(i(v.xswitch_sum.vsum)) / omega",
                 "let amp_input = -imag(i(v.xamp_in.vin)) / omega",
-                "let amp_coupling = imag(i(v.xamp_out.vin)) / omega"]
-    cap_names += ["switch_sum", "amp_input", "amp_coupling"]
+                "let amp_coupling = imag(i(v.xamp_out.vin)) / omega",
+                "let hold_cap = -imag(i(v.xhold.vhold)) / omega"]
+    cap_names += ["switch_sum", "amp_input", "amp_coupling", "hold_cap"]
     control.append(f"print {' '.join(cap_names)} > model_ac.txt")
 
     # noise
@@ -301,8 +359,8 @@ def _charge(time, current, start, end):
 # ----------------------------------------------------------------------------
 # Parameters at one temperature
 # ----------------------------------------------------------------------------
-def block_parameters(env, folder, temp):
-    blocks, op_names, gain_names, cap_names = blocks_text(env, temp)
+def block_parameters(env, folder, temp, core):
+    blocks, op_names, gain_names, cap_names = blocks_text(env, temp, core["reference_volts"])
     tag = f"t{temp:+.0f}".replace("+", "p").replace("-", "m")
     work = folder / tag
     work.mkdir(exist_ok=True)
@@ -318,6 +376,9 @@ def block_parameters(env, folder, temp):
     gain_at_level = tuple(dc_gain(gain[0]) for gain in gains)
     parameters = model.BlockParameters(
         temp=float(temp),
+        reference_volts=core["reference_volts"],
+        sum_wire=core["sum_wire"],
+        hold_wire=core["hold_wire"],
         levels=LEVELS,
         open_loop_gain=gain_at_level,
         unity_gain_hz=unity_gain(frequency, gains[0]),
@@ -333,6 +394,8 @@ def block_parameters(env, folder, temp):
         switch_leak=switch_leak,
         switch_injection=injection,
         switch_tail=late - switch_leak[0] * model.SAMPLE_INTERVAL,
+        hold_cap=caps["hold_cap"],
+        hold_leak=operating["hold_leak"],
         noise_frequency=tuple(frequency),
         amp_noise=tuple(amp_noise),
         vcm_noise=tuple(vcm_noise),
@@ -356,30 +419,65 @@ def plausible(block):
         raise BenchError(f"amplifier input capacitance {block.amp_input:.4g} F")
     if not 0 < block.switch_sum < 1e-12:
         raise BenchError(f"reset switch capacitance on sum {block.switch_sum:.4g} F")
+    if not 1e-12 < block.hold_cap < 10e-12:
+        raise BenchError(f"hold capacitance {block.hold_cap:.4g} F")
     if min(block.open_loop_gain) < 100:
         raise BenchError(f"open-loop gain {min(block.open_loop_gain):.4g}")
 
 
 # ----------------------------------------------------------------------------
-# Transistor reading
+# Transistor runs
 # ----------------------------------------------------------------------------
-def transistor_reading(env, folder):
-    seconds = run_ngspice(folder, "model_core",
-                          with_corner(resolve_root(ROOT / "benches" / "model_core.sp"), env))
-    sensor = values_file(folder / "model_core_values.txt", ["cref_farad", "delta_farad", "stray_farad"])
-    data = read_raw(folder / "model_core.raw")
+def core_reading(data, read, level):
+    """(reading, vref at the smps fall) of conversion read, which must run on CORE_RANGE."""
     time = vector(data, "time")
-    level = logic_level()
     smpr, smps = vector(data, "smpr"), vector(data, "smps")
     values = readings(time, vector(data, "vout"), smpr, smps, level)
-    if len(values) <= CORE_READING:
-        raise BenchError(f"model_core: {len(values)} conversions, {CORE_READING + 1} expected")
-    signal_edge = crossings(time, smps, level, -1)[CORE_READING]
+    if len(values) <= read:
+        raise BenchError(f"model_core: {len(values)} conversions, {read + 1} expected")
+    signal_edge = strobe_pairs(time, smpr, smps, level)[read][1]
     code = sum(weight * int(sample(time, vector(data, name), signal_edge)[0] > level)
                for weight, name in ((1, "range0"), (2, "range1")))
     if code != CORE_RANGE:
-        raise BenchError(f"model_core: conversion {CORE_READING} ran on range {code}")
-    return values[CORE_READING], sensor, seconds
+        raise BenchError(f"model_core: conversion {read} ran on range {code}")
+    reference_volts = float(sample(time, vector(data, "vref"), signal_edge)[0])
+    if not 0 < reference_volts < 5:
+        raise BenchError(f"model_core: vref {reference_volts:.4g} V at smps")
+    return values[read], reference_volts
+
+
+def transistor_reading(env, folder):
+    text = resolve_root(ROOT / "benches" / "model_core.sp")
+    seconds = run_ngspice(folder, "model_core", with_corner(text, env))
+    sensor = values_file(folder / "model_core_values.txt",
+                         ["read_conversion", "cref_farad", "delta_farad", "stray_farad"])
+    read = sensor["read_conversion"]
+    if read < 0 or read != round(read):
+        raise BenchError(f"model_core: conversion {read:g} cannot be read")
+    measured, reference_volts = core_reading(read_raw(folder / "model_core.raw"), int(read), logic_level())
+    return {
+        "reading": measured,
+        "read": int(read),
+        "reference_volts": reference_volts,
+        "sum_wire": wire_load(text, "havcap_core", "sum"),
+        "hold_wire": wire_load(text, "havcap_core", "vcm_hold"),
+        "cref": sensor["cref_farad"],
+        "cx": sensor["cref_farad"] + sensor["delta_farad"],
+        "stray": sensor["stray_farad"],
+        "seconds": seconds,
+    }
+
+
+def transistor_droop(env, folder):
+    """The leak bench's deck at LEAK_TEMP: (signed vout change, sensor, CPU seconds)."""
+    work = folder / "leak"
+    work.mkdir(exist_ok=True)
+    text = with_corner(resolve_root(ROOT / "benches" / "leak.sp"), env, LEAK_TEMP)
+    seconds = run_ngspice(work, "leak", text)
+    sensor = values_file(work / "leak_values.txt", ["cx_farad", "cref_farad", "stray_farad"])
+    data = read_raw(work / "leak.raw")
+    change = leak_change(vector(data, "time"), vector(data, "cx_plate"), vector(data, "vout"))
+    return change, sensor, seconds
 
 
 # ----------------------------------------------------------------------------
@@ -408,6 +506,8 @@ def print_parameters(block):
     print(f"switch_leak_pa = {block.switch_leak[0] * 1e12:.4f}")
     print(f"injection_fc = {block.switch_injection * 1e15:.4f}")
     print(f"tail_fc = {block.switch_tail * 1e15:.6f}")
+    print(f"hold_ff = {model.hold_capacitance(block) * 1e15:.3f}")
+    print(f"hold_leak_pa = {block.hold_leak * 1e12:.4f}")
 
 
 def main():
@@ -417,37 +517,55 @@ def main():
     corner_temp = float(env["SIGNOFF_TEMP"])
     temperatures = tuple(sorted(set(TEMPERATURES) | {corner_temp}))
 
+    # transistor runs
+    core = transistor_reading(env, folder)
+    change, leak_sensor, leak_seconds = transistor_droop(env, folder)
+
+    # block parameters
     blocks = []
     block_seconds = 0.0
     for temp in temperatures:
-        parameters, seconds = block_parameters(env, folder, temp)
+        parameters, seconds = block_parameters(env, folder, temp, core)
         blocks.append(parameters)
         block_seconds += seconds
     params = model.CornerParameters(env["SIGNOFF_CORNER"], corner_temp, tuple(blocks))
     params.save(folder / "model_parameters.json")
 
-    measured, sensor, core_seconds = transistor_reading(env, folder)
-    cref, delta, stray = sensor["cref_farad"], sensor["delta_farad"], sensor["stray_farad"]
-    terms = model.reading_terms(cref + delta, CORE_RANGE, params, corner_temp, cref, stray)
+    # model
+    terms = model.reading_terms(core["cx"], CORE_RANGE, params, corner_temp, core["cref"], core["stray"])
+    model_change = model.droop(LEAK_RANGE, params, LEAK_TEMP, LEAK_START, LEAK_END, leak_sensor["cx_farad"],
+                               leak_sensor["cref_farad"], leak_sensor["stray_farad"])
 
+    print(f"vref_v = {core['reference_volts']:.6f}")
+    print(f"sum_wire_ff = {core['sum_wire'] * 1e15:.3f}")
+    print(f"hold_wire_ff = {core['hold_wire'] * 1e15:.3f}")
     print_parameters(params.at(corner_temp))
     for temp in temperatures:
         _, cx_rms = model.noise(params, temp, 0)
         print(f"noise_{temp_name(temp)}_ff = {cx_rms * 1e15:.5f}")
         print(f"leak1_{temp_name(temp)}_pa = {model.leak_row(params.at(temp), 1)[0] * 1e12:.4f}")
+        print(f"hold_leak_{temp_name(temp)}_pa = {params.at(temp).hold_leak * 1e12:.4f}")
+    print(f"core_conversion = {core['read']}")
     print(f"ideal_v = {terms['ideal']:.6f}")
     print(f"gain_term_mv = {terms['gain'] * 1e3:.5f}")
     print(f"settling_term_mv = {terms['settling'] * 1e3:.5f}")
     print(f"late_charge_term_mv = {terms['late_charge'] * 1e3:.5f}")
     print(f"model_v = {terms['reading']:.6f}")
-    print(f"transistor_v = {measured:.6f}")
+    print(f"transistor_v = {core['reading']:.6f}")
     worst, each = model.model_inl_pct(params, corner_temp)
     for group, value in enumerate(each):
         print(f"inl{group}_pct = {value:.6f}")
     print(f"block_cpu_s = {block_seconds:.1f}")
-    print(f"core_cpu_s = {core_seconds:.1f}")
-    print(f"agree_pct = {abs(terms['reading'] - measured) / model.FULL_SCALE_VOLTS * 100:.5f}")
+    print(f"core_cpu_s = {core['seconds']:.1f}")
+    print(f"leak_cpu_s = {leak_seconds:.1f}")
+    print(f"agree_pct = {abs(terms['reading'] - core['reading']) / model.FULL_SCALE_VOLTS * 100:.5f}")
     print(f"inl_pct = {worst:.6f}")
+
+    # Signed changes are compared, so a model whose droop has the wrong sign
+    # cannot pass on its size alone.
+    print(f"droop_model_mv = {abs(model_change) * 1e3:.4f}")
+    print(f"droop_transistor_mv = {abs(change) * 1e3:.4f}")
+    print(f"droop_diff_mv = {abs(model_change - change) * 1e3:.5f}")
 
 
 if __name__ == "__main__":

@@ -30,12 +30,13 @@ def save(figure, path, command):
 def transfer_plot(corners, range_index, path, command):
     """Reading against Cx - Cref over 0 to 115% of full scale, each corner at its own temperature."""
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    span = model.full_scale_span(range_index)
+    reference_volts = corners[0].at(corners[0].corner_temp).reference_volts
+    span = model.full_scale_span(range_index, reference_volts)
     for params in corners:
         delta, values = model.transfer_curve(range_index, params, params.corner_temp)
         axis.plot(delta * 1e12, values, lw=1.0, label=f"{params.corner}, {params.corner_temp:g} C")
     ideal = np.linspace(0, model.TOP_OF_RANGE * span, 2)
-    axis.plot(ideal * 1e12, model.REFERENCE_VOLTS * ideal / model.NOMINAL_CF[range_index],
+    axis.plot(ideal * 1e12, reference_volts * ideal / model.NOMINAL_CF[range_index],
               color="grey", lw=0.6, ls="--", label="Vp (Cx - Cref) / Cf, nominal")
     axis.axhline(model.FULL_SCALE_VOLTS, color="grey", lw=0.4)
     axis.set_xlabel("Cx - Cref (pF)")
@@ -52,10 +53,11 @@ def error_plot(params, path, command):
     units = [round(cf / model.NOMINAL_CF[0]) for cf in model.NOMINAL_CF]
     for range_index, axis in enumerate(axes):
         for temp in PLOT_TEMPERATURES:
-            unit = model.unit_capacitance(params.at(temp))
+            block = params.at(temp)
+            unit = model.unit_capacitance(block)
             delta, values = model.transfer_curve(range_index, params, temp)
-            ideal = model.REFERENCE_VOLTS * delta / (units[range_index] * unit)
-            percent = delta / model.full_scale_span(range_index) * 100
+            ideal = block.reference_volts * delta / (units[range_index] * unit)
+            percent = delta / model.full_scale_span(range_index, block.reference_volts) * 100
             axis.plot(percent, (values - ideal) * 1e3, lw=1.0, label=f"{temp:g} C")
         axis.set_title(f"{RANGE_LABELS[range_index]} range", fontsize=9)
         axis.set_xlabel("Cx - Cref (% of full scale)")

@@ -110,14 +110,23 @@ def inl_figures(folder):
     print(f"inl_pct = {measure.endpoint_inl_pct(values):.5f}")
 
 
+LEAK_START = 4e-6
+LEAK_END = 40e-6
+
+
+def leak_change(time, plate, vout):
+    """vout at LEAK_END after the first integration step less vout at LEAK_START."""
+    steps = step_times(time, plate)
+    if steps.size < 1 or steps[0] + LEAK_END > time[-1]:
+        raise SystemExit("leak: no integration step with 40 us after it")
+    start, end = np.interp([steps[0] + LEAK_START, steps[0] + LEAK_END], time, vout)
+    return float(end - start)
+
+
 def leak_figures(folder):
     data, time = transient(folder, "leak.raw")
-    steps = step_times(time, vector(data, "cx_plate"))
-    if steps.size < 1 or steps[0] + 40e-6 > time[-1]:
-        raise SystemExit("leak: no integration step with 40 us after it")
-    vout = vector(data, "vout")
-    start, end = np.interp([steps[0] + 4e-6, steps[0] + 40e-6], time, vout)
-    print(f"droop_mv = {abs(end - start) * 1e3:.4f}")
+    change = leak_change(time, vector(data, "cx_plate"), vector(data, "vout"))
+    print(f"droop_mv = {abs(change) * 1e3:.4f}")
 
 
 def offset_figures(folder):

@@ -8,7 +8,7 @@ from dataclasses import asdict, replace
 import numpy as np
 import pytest
 
-from havcap import model, model_bench
+from havcap import model, model_bench, post
 
 LEVELS = (0.0, 0.3, 0.6, 0.9, 1.2)
 FREQUENCY = tuple(10 ** np.linspace(0, 9, 181))
@@ -21,11 +21,14 @@ def one_pole(gain, unity_hz):
 
 
 def block(temp=27.0, gain=math.inf, unity_hz=math.inf, cf=(0.25e-12, 1e-12, 4e-12), slope=(0, 0, 0),
-          leak=0.0, tail=0.0, amp_noise=0.0):
+          leak=0.0, tail=0.0, amp_noise=0.0, vref=1.2, hold_leak=0.0):
     """Parameters of an ideal integrator unless told otherwise; slope is Cf's relative change per volt."""
     real, imag = one_pole(1e5, 20e6)
     return model.BlockParameters(
         temp=temp,
+        reference_volts=vref,
+        sum_wire=60e-15,
+        hold_wire=20e-15,
         levels=LEVELS,
         open_loop_gain=(gain,) * len(LEVELS),
         unity_gain_hz=unity_hz,
@@ -39,6 +42,8 @@ def block(temp=27.0, gain=math.inf, unity_hz=math.inf, cf=(0.25e-12, 1e-12, 4e-1
         switch_leak=(0.0,) * len(LEVELS),
         switch_injection=-3e-15,
         switch_tail=tail,
+        hold_cap=4.88e-12,
+        hold_leak=hold_leak,
         noise_frequency=FREQUENCY,
         amp_noise=(amp_noise,) * len(FREQUENCY),
         vcm_noise=(0.0,) * len(FREQUENCY),
@@ -57,7 +62,7 @@ def corner(*blocks):
 def test_infinite_gain_gives_ideal_reading():
     params = corner(block())
     for range_index, cf in enumerate((0.25e-12, 1e-12, 4e-12)):
-        cx = model.REFERENCE_CX + 0.4 * model.full_scale_span(range_index)
+        cx = model.REFERENCE_CX + 0.4 * model.full_scale_span(range_index, 1.2)
         assert model.reading(cx, range_index, params, 27) == pytest.approx(1.2 * (cx - model.REFERENCE_CX) / cf,
                                                                           rel=1e-9)
 
@@ -100,6 +105,37 @@ def test_reading_terms_add_up_to_the_parts_moved():
     terms = model.reading_terms(cx, 1, params, 27)
     assert terms["gain"] < 0 and terms["late_charge"] < 0 and terms["settling"] == 0
     assert terms["late_charge"] == pytest.approx(-50e-12 * model.SAMPLE_INTERVAL / 1e-12, rel=0.01)
+
+
+def test_reading_follows_the_reference_voltage():
+    cx = model.REFERENCE_CX + 0.2e-12
+    high = model.reading(cx, 0, corner(block(vref=1.2)), 27)
+    low = model.reading(cx, 0, corner(block(vref=1.0)), 27)
+    assert high == pytest.approx(1.2 * 0.2e-12 / 0.25e-12, rel=1e-9)
+    assert low == pytest.approx(1.0 * 0.2e-12 / 0.25e-12, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Droop
+# ----------------------------------------------------------------------------
+def test_droop_from_leakage_into_sum():
+    # 100 pA into sum for 36 us on 1 pF pulls vout down by 3.6 mV.
+    params = corner(block(leak=100e-12))
+    change = model.droop(1, params, 27, 4e-6, 40e-6)
+    assert change == pytest.approx(-3.6e-3, rel=1e-6)
+
+
+def test_droop_from_the_held_input():
+    # 1 pA out of 5 pF (4.88 pF cell, 20 fF wire, 0.1 pF amplifier input)
+    # for 36 us lowers the held input by 7.2 uV, which vout takes with the
+    # noise gain Ctot / Cf = 14.46 pF / 1 pF.
+    params = corner(block(hold_leak=-1e-12))
+    change = model.droop(1, params, 27, 4e-6, 40e-6)
+    assert change == pytest.approx(-7.2e-6 * 14.46, rel=1e-6)
+
+
+def test_droop_is_zero_without_leakage():
+    assert model.droop(1, corner(block(gain=1e5)), 27, 4e-6, 40e-6) == pytest.approx(0.0, abs=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -158,6 +194,14 @@ def test_nan_or_short_parameters_fail():
         replace(good, switch_leak=(0.0,) * 3)
     with pytest.raises(model.ModelError):
         replace(good, levels=(0.0, 0.3, 0.6))
+    with pytest.raises(model.ModelError):
+        replace(good, reference_volts=math.nan)
+    with pytest.raises(model.ModelError):
+        replace(good, reference_volts=0.0)
+    with pytest.raises(model.ModelError):
+        replace(good, sum_wire=-60e-15)
+    with pytest.raises(model.ModelError):
+        replace(good, hold_cap=0.0)
 
 
 def test_saved_parameters_round_trip(tmp_path):
@@ -237,6 +281,101 @@ def test_unity_gain_of_one_pole():
 def test_dc_gain_from_a_point_on_the_pole_slope(pole_hz):
     point = 1e5 / (1 + 1j * 1.0 / pole_hz)
     assert model_bench.dc_gain(point) == pytest.approx(1e5, rel=1e-9)
+
+
+CORE_NETLIST = """* top
+.subckt havcap_core avdd avss sum vout
++ vcm_hold
+xota     vcm_hold sum vout avdd avss ota ; sum in the amplifier
+xwire_sum     sum     avss cparasitic c=60f
+xwire_vout    vout    avss cparasitic c=80f
+xwire_hold    vcm_hold
++ avss cparasitic c=20f
+.ends havcap_core
+.subckt other sum
+xwire_sum sum 0 cparasitic c=1p
+.ends other
+"""
+
+
+def test_wire_load_is_read_from_the_core():
+    assert model_bench.wire_load(CORE_NETLIST, "havcap_core", "sum") == pytest.approx(60e-15)
+    assert model_bench.wire_load(CORE_NETLIST, "havcap_core", "vcm_hold") == pytest.approx(20e-15)
+    doubled = CORE_NETLIST.replace("xwire_vout", "cextra sum avss 15f\nxwire_vout")
+    assert model_bench.wire_load(doubled, "havcap_core", "sum") == pytest.approx(75e-15)
+
+
+def test_wire_load_missing_or_garbled_fails():
+    with pytest.raises(model_bench.BenchError, match="no wire load"):
+        model_bench.wire_load(CORE_NETLIST.replace("xwire_sum     sum", "xwire_sum     summ"), "havcap_core", "sum")
+    with pytest.raises(model_bench.BenchError, match="unreadable"):
+        model_bench.wire_load(CORE_NETLIST.replace("c=60f", "c=6Of"), "havcap_core", "sum")
+    with pytest.raises(model_bench.BenchError, match="no subcircuit"):
+        model_bench.wire_load(CORE_NETLIST, "havcap_top", "sum")
+
+
+def test_core_deck_reaches_the_wire_loads():
+    text = model_bench.resolve_root(model_bench.ROOT / "benches" / "model_core.sp")
+    assert model_bench.wire_load(text, "havcap_core", "sum") > 0
+    assert model_bench.wire_load(text, "havcap_core", "vcm_hold") > 0
+
+
+@pytest.mark.parametrize("text, value", [("60f", 60e-15), ("1.5p", 1.5e-12), ("2meg", 2e6), ("1e-12", 1e-12),
+                                         ("60fF", 60e-15), ("3", 3.0)])
+def test_spice_numbers(text, value):
+    assert model_bench.spice_number(text) == pytest.approx(value)
+
+
+def core_record(range0=0.0):
+    """Two conversions: strobes fall at 1 and 3 us, then 5 and 7 us; vout = 1.5 V + (t / 10 us)^2."""
+    time = np.linspace(0, 10e-6, 10001)
+    micro = time * 1e6
+    smpr = np.where(((micro > 0.5) & (micro < 1)) | ((micro > 4.5) & (micro < 5)), 1.2, 0.0)
+    smps = np.where(((micro > 2.5) & (micro < 3)) | ((micro > 6.5) & (micro < 7)), 1.2, 0.0)
+    return {"time": time, "v(vout)": 1.5 + (micro / 10) ** 2, "v(vref)": 1.2 - 1e-3 * micro,
+            "v(smpr)": smpr, "v(smps)": smps, "v(range0)": np.full_like(time, range0),
+            "v(range1)": np.zeros_like(time)}
+
+
+def test_core_reading_of_a_known_record():
+    first, vref_first = model_bench.core_reading(core_record(), 0, 0.6)
+    second, vref_second = model_bench.core_reading(core_record(), 1, 0.6)
+    assert first == pytest.approx(0.09 - 0.01, abs=1e-4)
+    assert second == pytest.approx(0.49 - 0.25, abs=1e-4)
+    assert vref_first == pytest.approx(1.197, abs=1e-5)
+    assert vref_second == pytest.approx(1.193, abs=1e-5)
+
+
+def test_core_reading_refuses_a_short_or_wrong_record():
+    with pytest.raises(model_bench.BenchError, match="2 conversions"):
+        model_bench.core_reading(core_record(), 2, 0.6)
+    with pytest.raises(model_bench.BenchError, match="range 1"):
+        model_bench.core_reading(core_record(range0=1.2), 1, 0.6)
+    record = core_record()
+    del record["v(vref)"]
+    with pytest.raises(Exception, match="vref"):
+        model_bench.core_reading(record, 1, 0.6)
+
+
+def leak_record(slope, step=10e-6, end=60e-6):
+    """Cx plate falls at step; vout then moves at slope V/s."""
+    time = np.linspace(0, end, 6001)
+    plate = np.where(time < step, 1.2, 0.0)
+    vout = 1.5 + slope * np.clip(time - step, 0, None)
+    return time, plate, vout
+
+
+@pytest.mark.parametrize("slope", [-2.5, 2.5])
+def test_leak_change_keeps_its_sign(slope):
+    assert post.leak_change(*leak_record(slope)) == pytest.approx(slope * 36e-6, rel=1e-6)
+
+
+def test_leak_change_needs_a_step_and_40_us():
+    time, plate, vout = leak_record(-2.5)
+    with pytest.raises(SystemExit):
+        post.leak_change(time, np.full_like(time, 1.2), vout)
+    with pytest.raises(SystemExit):
+        post.leak_change(*leak_record(-2.5, end=45e-6))
 
 
 def test_ports_are_checked():
