@@ -37,7 +37,7 @@ xsensor   cx_plate cr_plate sum_plate cx_count cx_value sensor cref={cref_val} c
 .control
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1) v(cx_value)
-tran 5n $&tstop uic
+tran 20n $&tstop uic
 write inl.raw v(vout) v(smpr) v(smps) v(range0) v(range1) v(cx_value)
 .endc
 .end

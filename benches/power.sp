@@ -1,4 +1,4 @@
-* power: average supply power over four conversions at mid-scale
+* power: average supply power over two steady conversions at mid-scale
 * ============================================================================
 * power.sp   Supply power at mid-scale, 1 pF range
 * ============================================================================
@@ -12,7 +12,7 @@
 .param cx_val    = {cref_val + 0.5 * 1p / 1.2}
 .param stray     = 5p
 .param t_from    = {t_slot0 + tconv}
-.param t_to      = {t_slot0 + 5*tconv}
+.param t_to      = {t_slot0 + 3*tconv}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

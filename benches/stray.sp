@@ -31,11 +31,11 @@ cstray    sum_plate 0 {stray}
 .control
 set filetype=binary
 save v(vout) v(smpr) v(smps) v(range0) v(range1)
-tran 5n $&tstop uic
+tran 20n $&tstop uic
 write stray_0p.raw v(vout) v(smpr) v(smps) v(range0) v(range1)
 alterparam stray = 5p
 reset
-tran 5n $&tstop uic
+tran 20n $&tstop uic
 write stray_5p.raw v(vout) v(smpr) v(smps) v(range0) v(range1)
 .endc
 .end

@@ -15,8 +15,11 @@ the first built circuit, which worked each failing case through the benches
 again before it was recorded. Findings 21 and 22 came from the crossings and
 from the first sign-off run with the blocks extracted. Findings 23 to 29 come
 from a review of the drawn core, which ran each failing case before it was
-recorded, and finding 30 from the fine_zero row that its repairs added. The table below lists every finding that held, its
-failing case, its severity, the fix and the test or run that covers it.
+recorded, and finding 30 from the fine_zero row that its repairs added.
+Findings 31 to 37 come from a review of the model, logic and flow as built,
+with every bench timed alone at tt on one thread. The table below lists
+every finding that held, its failing case, its severity, the fix and the
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +295,67 @@ failing case, its severity, the fix and the test or run that covers it.
        out, so a deselected group leaves no junction on sum. The reset
        switch's sum-side PMOS is 1 um with no dummy (design note 24).
      - fine_zero row (0.25 pF range, every corner), leak row.
+   * - 31
+     - CI took about 600 minutes of CPU and 110 minutes on 8 cores, so on a
+       machine with two cores it could not finish within its 120 minutes.
+       Per bench at tt: ramp 75 minutes (203 conversions), offset 1.6
+       minutes for each of 90 samples, pedestal 19.5 minutes a corner and
+       again for its planted fault, stray 8.7, inl 8.1, startup 5.2.
+     - Serious
+     - A leaner level shifter keeper, a 7.6 us power-up, one read
+       conversion where a row needs one, records that end at the last
+       strobe, the pedestal's three ranges in one run and a graded ramp of
+       68 conversions (design note 30).
+     - The clean-clone CI run timed with /usr/bin/time, and the bench table
+       of design note 30.
+   * - 32
+     - The planted faults did not follow the specification, which asks for
+       two in circuits (one moving a figure of the model), one in the layout
+       and one in the logic. There was one in a circuit and two in layout.
+     - Lesser
+     - bias_output_finger_width, a bias output NMOS given its finger width as
+       w, moves the model's gain and unity-gain frequency and is caught by
+       supply_rejection (design note 33).
+     - The fault list at every corner.
+   * - 33
+     - The model's agreement row compared the 1 pF range at mid-scale, where
+       the finite-gain term is about 0.008% of full scale and leakage over
+       4 us is microvolts, so a model without either term would still agree.
+     - Lesser
+     - Rows of the project's own: agreement on the 0.25 pF range at 90% of
+       full scale with 5 pF stray, and the model's zero-input droop from 4 to
+       40 us at 125 C against the leak deck, within 0.05 mV. The model gained
+       the drift of the held vcm, which a model without it missed by
+       0.016 mV at tt.
+     - model_agreement_fine and model_droop rows, every corner.
+   * - 34
+     - The model typed vref (1.2 V) and the wire load on sum (60 fF), so a
+       change of either in the rig would never reach it.
+     - Lesser
+     - The model bench reads vref from the core run at the read strobe and
+       the wire loads on sum and on the held node from havcap_core.
+     - Model bench, every corner, and its tests.
+   * - 35
+     - The datasheet said that reset_dummy_halved moves the model's
+       injection parameter, which enters no equation of the reading.
+     - Lesser
+     - The datasheet names what the fault moves: the printed injection, the
+       leakage into sum at 125 C and the transistor reading.
+     - Reading of the datasheet, and a model bench run on a patched copy.
+   * - 36
+     - On a machine without the Python packages, `make test` stopped at
+       once with "No module named pytest", and `make demo` ran the whole
+       203-conversion ramp for 80 minutes before its plot step needed
+       matplotlib, which nothing installed.
+     - Lesser
+     - Both targets install requirements.txt first. The demo runs 19
+       conversions on transistors at tt through every range, up and down.
+     - `make demo` timed in a clean clone with an empty virtual environment
+       first on PATH.
+   * - 37
+     - requirements.txt named numpy, scipy, matplotlib and pytest without
+       versions, so a fresh machine could take a release that changes a fit
+       or a plot.
+     - Lesser
+     - The versions tested are pinned.
+     - .ci/run on a clean clone.

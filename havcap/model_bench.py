@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS         = (0.0, 0.3, 0.6, 0.9, 1.2)    # vout above the reset level, V
 TEMPERATURES   = (-40.0, 27.0, 125.0)
 CAPACITANCE_HZ = 1e6
-CORE_RANGE     = 0
+MID_RANGE      = 1                            # the agreement row's mid-scale case
+FINE_RANGE     = 0                            # 90% of full scale with 5 pF stray
 LEAK_RANGE     = 1
 LEAK_TEMP      = 125.0
 
@@ -428,8 +429,8 @@ def plausible(block):
 # ----------------------------------------------------------------------------
 # Transistor runs
 # ----------------------------------------------------------------------------
-def core_reading(data, read, level):
-    """(reading, vref at the smps fall) of conversion read, which must run on CORE_RANGE."""
+def core_reading(data, read, level, range_code):
+    """(reading, vref at the smps fall) of conversion read, which must run on range_code."""
     time = vector(data, "time")
     smpr, smps = vector(data, "smpr"), vector(data, "smps")
     values = readings(time, vector(data, "vout"), smpr, smps, level)
@@ -438,8 +439,8 @@ def core_reading(data, read, level):
     signal_edge = strobe_pairs(time, smpr, smps, level)[read][1]
     code = sum(weight * int(sample(time, vector(data, name), signal_edge)[0] > level)
                for weight, name in ((1, "range0"), (2, "range1")))
-    if code != CORE_RANGE:
-        raise BenchError(f"model_core: conversion {read} ran on range {code}")
+    if code != range_code:
+        raise BenchError(f"model_core: conversion {read} ran on range {code}, {range_code} expected")
     reference_volts = float(sample(time, vector(data, "vref"), signal_edge)[0])
     if not 0 < reference_volts < 5:
         raise BenchError(f"model_core: vref {reference_volts:.4g} V at smps")
@@ -450,19 +451,24 @@ def transistor_reading(env, folder):
     text = resolve_root(ROOT / "benches" / "model_core.sp")
     seconds = run_ngspice(folder, "model_core", with_corner(text, env))
     sensor = values_file(folder / "model_core_values.txt",
-                         ["read_conversion", "cref_farad", "delta_farad", "stray_farad"])
-    read = sensor["read_conversion"]
-    if read < 0 or read != round(read):
-        raise BenchError(f"model_core: conversion {read:g} cannot be read")
-    measured, reference_volts = core_reading(read_raw(folder / "model_core.raw"), int(read), logic_level())
+                         ["read_mid_conversion", "read_fine_conversion", "cref_farad", "delta_mid_farad",
+                          "delta_fine_farad", "stray_farad"])
+    data = read_raw(folder / "model_core.raw")
+    cases = {}
+    for name, code in (("mid", MID_RANGE), ("fine", FINE_RANGE)):
+        read = sensor[f"read_{name}_conversion"]
+        if read < 0 or read != round(read):
+            raise BenchError(f"model_core: conversion {read:g} cannot be read")
+        measured, reference_volts = core_reading(data, int(read), logic_level(), code)
+        cases[name] = {"reading": measured, "read": int(read), "range": code,
+                       "cx": sensor["cref_farad"] + sensor[f"delta_{name}_farad"],
+                       "reference_volts": reference_volts}
     return {
-        "reading": measured,
-        "read": int(read),
-        "reference_volts": reference_volts,
+        "cases": cases,
+        "reference_volts": cases["mid"]["reference_volts"],
         "sum_wire": wire_load(text, "havcap_core", "sum"),
         "hold_wire": wire_load(text, "havcap_core", "vcm_hold"),
         "cref": sensor["cref_farad"],
-        "cx": sensor["cref_farad"] + sensor["delta_farad"],
         "stray": sensor["stray_farad"],
         "seconds": seconds,
     }
@@ -532,7 +538,8 @@ def main():
     params.save(folder / "model_parameters.json")
 
     # model
-    terms = model.reading_terms(core["cx"], CORE_RANGE, params, corner_temp, core["cref"], core["stray"])
+    terms = {name: model.reading_terms(case["cx"], case["range"], params, corner_temp, core["cref"], core["stray"])
+             for name, case in core["cases"].items()}
     model_change = model.droop(LEAK_RANGE, params, LEAK_TEMP, LEAK_START, LEAK_END, leak_sensor["cx_farad"],
                                leak_sensor["cref_farad"], leak_sensor["stray_farad"])
 
@@ -545,20 +552,24 @@ def main():
         print(f"noise_{temp_name(temp)}_ff = {cx_rms * 1e15:.5f}")
         print(f"leak1_{temp_name(temp)}_pa = {model.leak_row(params.at(temp), 1)[0] * 1e12:.4f}")
         print(f"hold_leak_{temp_name(temp)}_pa = {params.at(temp).hold_leak * 1e12:.4f}")
-    print(f"core_conversion = {core['read']}")
-    print(f"ideal_v = {terms['ideal']:.6f}")
-    print(f"gain_term_mv = {terms['gain'] * 1e3:.5f}")
-    print(f"settling_term_mv = {terms['settling'] * 1e3:.5f}")
-    print(f"late_charge_term_mv = {terms['late_charge'] * 1e3:.5f}")
-    print(f"model_v = {terms['reading']:.6f}")
-    print(f"transistor_v = {core['reading']:.6f}")
+    for name, case in core["cases"].items():
+        term = terms[name]
+        print(f"{name}_conversion = {case['read']}")
+        print(f"{name}_ideal_v = {term['ideal']:.6f}")
+        print(f"{name}_gain_term_mv = {term['gain'] * 1e3:.5f}")
+        print(f"{name}_settling_term_mv = {term['settling'] * 1e3:.5f}")
+        print(f"{name}_late_charge_term_mv = {term['late_charge'] * 1e3:.5f}")
+        print(f"{name}_model_v = {term['reading']:.6f}")
+        print(f"{name}_transistor_v = {case['reading']:.6f}")
     worst, each = model.model_inl_pct(params, corner_temp)
     for group, value in enumerate(each):
         print(f"inl{group}_pct = {value:.6f}")
     print(f"block_cpu_s = {block_seconds:.1f}")
     print(f"core_cpu_s = {core['seconds']:.1f}")
     print(f"leak_cpu_s = {leak_seconds:.1f}")
-    print(f"agree_pct = {abs(terms['reading'] - core['reading']) / model.FULL_SCALE_VOLTS * 100:.5f}")
+    for name, figure in (("mid", "agree_pct"), ("fine", "agree_fine_pct")):
+        error = terms[name]["reading"] - core["cases"][name]["reading"]
+        print(f"{figure} = {abs(error) / model.FULL_SCALE_VOLTS * 100:.5f}")
     print(f"inl_pct = {worst:.6f}")
 
     # Signed changes are compared, so a model whose droop has the wrong sign

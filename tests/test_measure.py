@@ -353,3 +353,44 @@ def test_ripple_figures_fail_without_a_good_run(tmp_path):
     (tmp_path / "ripple_ac.txt").unlink()
     with pytest.raises(FileNotFoundError):
         post.ripple_figures(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Pedestal figures over the three ranges
+# ----------------------------------------------------------------------------
+def pedestal_run(tmp_path, ranges=(0, 0, 0, 1, 1, 2, 2), steps=None, readings=None):
+    """A pedestal.raw with one conversion a period, smps high from 6 to 7 us."""
+    from test_raw import write_binary
+    count = len(ranges)
+    steps = steps if steps is not None else [0.01] * count
+    readings = readings if readings is not None else [0.0] * count
+    time, vout, rst, smpr = pedestal_record(steps, points=4001)
+    period = 10e-6
+    phase = time % period
+    conversion = np.minimum((time // period).astype(int), count - 1)
+    smps = np.where((phase > 6e-6) & (phase < 7e-6), 1.2, 0.0)
+    vout = vout - np.where((phase >= 5e-6) & (phase < 9.55e-6), 0.3, 0.0)
+    vout = vout + np.where((phase >= 5e-6) & (phase < 9.55e-6), np.asarray(readings)[conversion], 0.0)
+    codes = np.asarray(ranges)[conversion]
+    table = np.column_stack([time, vout, smpr, smps, 1.2 * (codes & 1), 1.2 * (codes >> 1), rst])
+    write_binary(tmp_path / "pedestal.raw",
+                 ["time", "v(vout)", "v(smpr)", "v(smps)", "v(range0)", "v(range1)", "v(xrig.rst)"], table)
+    return tmp_path
+
+
+def test_pedestal_figures_per_range(tmp_path, capsys):
+    steps = [0.004, -0.012, 0.003, 0.02, 0.001, -0.03, 0.002]
+    readings = [0.0002, -0.0004, 0.0001, 0.002, 0.0, -0.003, 0.0]
+    post.pedestal_figures(pedestal_run(tmp_path, steps=steps, readings=readings))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["pedestal_mv"]) == pytest.approx(30.0, abs=0.01)
+    # zero_mv takes the 0.25 pF conversions alone
+    assert float(figures["zero_mv"]) == pytest.approx(0.4, abs=0.01)
+    assert float(figures["strobe_hold_mv"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_pedestal_figures_refuse_wrong_ranges(tmp_path):
+    with pytest.raises(SystemExit, match="ranges"):
+        post.pedestal_figures(pedestal_run(tmp_path, ranges=(0, 0, 1, 1, 1, 2, 2)))
+    with pytest.raises(SystemExit, match="expected"):
+        post.pedestal_figures(pedestal_run(tmp_path, ranges=(0, 0, 0, 1, 1, 2)))

@@ -338,8 +338,8 @@ def core_record(range0=0.0):
 
 
 def test_core_reading_of_a_known_record():
-    first, vref_first = model_bench.core_reading(core_record(), 0, 0.6)
-    second, vref_second = model_bench.core_reading(core_record(), 1, 0.6)
+    first, vref_first = model_bench.core_reading(core_record(), 0, 0.6, 0)
+    second, vref_second = model_bench.core_reading(core_record(), 1, 0.6, 0)
     assert first == pytest.approx(0.09 - 0.01, abs=1e-4)
     assert second == pytest.approx(0.49 - 0.25, abs=1e-4)
     assert vref_first == pytest.approx(1.197, abs=1e-5)
@@ -348,13 +348,13 @@ def test_core_reading_of_a_known_record():
 
 def test_core_reading_refuses_a_short_or_wrong_record():
     with pytest.raises(model_bench.BenchError, match="2 conversions"):
-        model_bench.core_reading(core_record(), 2, 0.6)
-    with pytest.raises(model_bench.BenchError, match="range 1"):
-        model_bench.core_reading(core_record(range0=1.2), 1, 0.6)
+        model_bench.core_reading(core_record(), 2, 0.6, 0)
+    with pytest.raises(model_bench.BenchError, match="range 1, 0 expected"):
+        model_bench.core_reading(core_record(range0=1.2), 1, 0.6, 0)
     record = core_record()
     del record["v(vref)"]
     with pytest.raises(Exception, match="vref"):
-        model_bench.core_reading(record, 1, 0.6)
+        model_bench.core_reading(record, 1, 0.6, 0)
 
 
 def leak_record(slope, step=10e-6, end=60e-6):

@@ -144,11 +144,13 @@ The areas are 39,348 um2 (ota), 491 um2 (tg_rst) and 14,121 um2 (cf_bank).
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
-    make demo    # builds the logic and layouts, runs the ramp at typical, plots reading and range
+    make demo    # builds the logic and layouts, runs 19 conversions at typical, plots reading and range
     make test    # pytest, then signoff run on every configuration in signoff/
 
-`make demo` writes build/demo/ramp_tt.png and takes about 80 minutes, because
-the ramp keeps the solver's trtol at 1 (Design notes, note 13).
+Both first install the Python packages of requirements.txt into the python3
+on PATH (or PYTHON). `make demo` runs the ramp deck's short table on
+transistors at tt, up through the three ranges and down again, and writes
+build/demo/ramp_tt.png. It takes about 7 minutes on one core.
 `make test` runs the measurement, model and logic tests and then `signoff
 run` on signoff/havcap.toml and on the three drawn blocks' configurations.
 The main run simulates every bench at the three locked corners (and 30
