@@ -197,10 +197,10 @@ wcs) and fast_hot (ff, 3.6 V, 125 C, passives bcs). Every figure below was
 simulated with the amplifier, the reset switch and the bank from their
 extracted layouts (capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads, which the table
-calls extracted. The analog figures come from `signoff run
-signoff/havcap.toml` on a copy of the working tree at commit 092ab26,
-started 2026-12-24 08:32 UTC, and the model's from the model bench runs of
-section 5. The figures are given as tt / slow_cold / fast_hot.
+calls extracted. Every figure comes from the clean-clone CI run of commit
+3b11c4e, started 2026-12-24 22:46 UTC, whose `signoff run
+signoff/havcap.toml` ended with SIGNOFF PASS. The figures are given as
+tt / slow_cold / fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ section 5. The figures are given as tt / slow_cold / fast_hot.
      - Limit
      - tt / slow_cold / fast_hot
      - View
-   * - Function: wrong conversions of the 100 kHz Cx ramp, 203 conversions
+   * - Function: wrong conversions of the graded 100 kHz Cx ramp, 68 conversions
      - 0
      - 0 / 0 / 0
      - extracted
@@ -220,19 +220,19 @@ section 5. The figures are given as tt / slow_cold / fast_hot.
      - extracted
    * - Reading change for 0 to 5 pF stray, 1 pF range (%)
      - 0.25
-     - see below, 0.0029, 0.0034
+     - 0.0018 / 0.0025 / 0.0033
      - extracted
    * - End-point INL, nine steps, 1 pF range (% FS)
      - 0.1
-     - 0.00044 / 0.00051 / 0.00032
+     - 0.00038 / 0.00038 / 0.00034
      - extracted
    * - Zero-input droop, 4 to 40 us, 125 C, 1 pF range (mV)
      - 5
      - 0.099 / 0.058 / 0.176
      - extracted
-   * - Zero-input error before trim, 3 sigma about the mean, 30 samples (mV)
+   * - Zero-input error before trim, mean less and plus 3 sigma, 30 samples (mV)
      - 10
-     - 0.001 / 0.001 / 0.024
+     - -0.010 to 0.003, -0.005 to 0.001, -0.024 to -0.023
      - extracted, mismatch
    * - Input-referred noise, 0.25 pF, 5 pF stray, -40 / 125 C (fF rms, estimate from .noise)
      - 0.3
@@ -240,7 +240,7 @@ section 5. The figures are given as tt / slow_cold / fast_hot.
      - extracted
    * - Supply power at typical (mW)
      - 2.5
-     - 1.352
+     - 1.309
      - extracted
    * - Phase margin, worst of reset and 4 pF loops (deg)
      - 60 or more
@@ -250,17 +250,17 @@ section 5. The figures are given as tt / slow_cold / fast_hot.
      - 20
      - 0 / 0 / 0
      - extracted
-   * - Reset pedestal, 0.25 / 1 / 4 pF, conversions 0 to 9 (mV)
+   * - Reset pedestal, 0.25 / 1 / 4 pF, conversions 0 to 6 (mV)
      - 50
-     - 17.4 / 4.0 / 0.8, 24.7 / 6.0 / 1.4, 2.9 / 0.3 / 0.2
+     - 17.3 / 4.0 / 0.8, 24.4 / 6.0 / 1.4, 3.3 / 0.4 / 0.2
      - extracted
-   * - Zero-input reading, 0.25 pF range, conversions 0 to 9 (mV)
+   * - Zero-input reading, 0.25 pF range, conversions 0 to 2 (mV)
      - 0.5
-     - 0.074 / 0.138 / 0.123
+     - 0.077 / 0.140 / 0.124
      - extracted
    * - Reset level 20 ns after the smpr fall, 0.25 pF (mV)
      - 0.5
-     - 0.014 / 0.005 / 0.015
+     - 0.015 / 0.006 / 0.016
      - extracted
    * - Supply rejection, 1 kHz to 1 MHz, 0.25 pF, -40 / 125 C (fF/mV)
      - 0.1
@@ -268,32 +268,37 @@ section 5. The figures are given as tt / slow_cold / fast_hot.
      - extracted
    * - Excitation drive while avdd ramps without dvdd (V)
      - 0.3
-     - 0.181 / 0.181 / 0.141
+     - 0.181 / 0.180 / 0.139
      - extracted
    * - Coupling from vout to sum beside the selected units (fF)
      - 1
      - 0.251 / 0.251 / 0.251
      - extracted
+   * - Model against transistors, mid-scale, 1 pF range, 5 pF stray (% FS)
+     - 0.2
+     - 0.0019 / 0.0016 / 0.0052
+     - model and extracted
    * - Model against transistors, 90% of full scale, 0.25 pF, 5 pF stray (% FS)
      - 0.2
-     - 0.0100 / 0.0103 / 0.0318
+     - 0.0107 / 0.0104 / 0.0319
      - model and extracted
    * - Model against transistors, zero-input droop at 125 C, 1 pF range (mV)
      - 0.05
-     - 0.00000 / 0.00023 / 0.00069
+     - 0.00002 / 0.00025 / 0.0008
      - model and extracted
 
-At tt the stray bench of that run stopped with a collapsed time step, and
-it was run again at reltol 1e-4 (0.0019% at tt, 10:36 UTC, design note 28),
-the setting it now has at every corner. Every conversion of the ramp read
-within 1.43, 1.26 and 1.82 mV of Vp(Cx - Cref)/(N Cu) at tt, slow_cold and
-fast_hot, against the 10 mV band, with Cu the unit measured at the corner.
+Every conversion of the ramp read within 1.40, 1.29 and 1.93 mV of
+Vp(Cx - Cref)/(N Cu) at tt, slow_cold and fast_hot, against the 10 mV band,
+with Cu the unit measured at the corner. The ramp's steps are 10% of the
+active range's full scale, and 2% within 8% of full scale of each
+threshold, in 68 conversions from Cref to Cref + 3 pF and back.
 The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The curves below are the
-settling at 125 C and at slow_cold -40 C from the same run's settle bench,
-and the noise against temperature from the noise bench at four temperatures
-(`signoff sim signoff/havcap.toml noise --corner CORNER --at
-temp=-40,27,85,125`, 08:40 to 08:55 UTC). They are drawn by
+settling at tt and 125 C and at slow_cold and -40 C from the same run's
+settle bench, and the noise against temperature from the noise bench at
+four temperatures (`signoff sim signoff/havcap.toml noise --corner CORNER
+--at temp=-40,27,85,125`, 2026-12-24 08:40 to 08:55 UTC, on the circuit of
+commit 092ab26, whose amplifier and bias are unchanged). They are drawn by
 `python3 -m havcap.plots settle` and `... noise`.
 
 .. image:: settle.png
@@ -327,20 +332,21 @@ on sum and on the held node are read from havcap_core as the rig includes
 it.
 
 The model bench compares the model with two transistor runs at each corner.
-The first reads the second conversion on the 0.25 pF range at 90% of full
-scale (Cx = Cref + 0.1875 pF) with 5 pF of stray, where the gain error is
-0.05 to 0.17 mV. In four-conversion runs of the same deck the first
-conversion after power-up read 0.050, 0.077 and 0.029 mV below the fourth at
-tt, slow_cold and fast_hot, and the second and third agreed with the fourth
-within 0.0002 mV. The second run is
-the leak bench's own deck at 125 C, whose zero-input droop from 4 to 40 us
-after the step is set against the model's. The drift of the held vcm
-carries about a sixth of that droop (0.016 mV at tt), and the droop row
-fails for a model without leakage, since the smallest droop is 0.058 mV.
+The first is one transient with two cases. Conversions 0 and 1 run at
+mid-scale on the 1 pF range (Cx = Cref + 0.4167 pF), the case of the
+specification's agreement row. Cx and the range then change while the
+reset switch is closed, and conversions 2 and 3 run at 90% of full scale on
+the 0.25 pF range (Cx = Cref + 0.1875 pF), where the gain error is 0.05 to
+0.17 mV. Both have 5 pF of stray, and the second conversion of each case is
+read. The second run is the leak bench's own deck at 125 C, whose zero-input
+droop from 4 to 40 us after the step is set against the model's. The drift
+of the held vcm carries about a sixth of that droop (0.016 mV at tt), and
+the droop row fails for a model without leakage, since the smallest droop
+is 0.058 mV.
 
-The table below gives both comparisons and the main parameters. It comes
-from the model bench, `signoff sim signoff/havcap.toml model --corner CORNER
--j 1`, 2026-12-24 22:04 to 22:13 UTC, on the circuit of commit 894765e.
+The table below gives the comparisons and the main parameters. It comes
+from the model bench in the clean-clone CI run of commit 3b11c4e
+(2026-12-24 22:46 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -350,20 +356,35 @@ from the model bench, `signoff sim signoff/havcap.toml model --corner CORNER
      - slow_cold, -40 C
      - fast_hot, 125 C
      - Limit
+   * - Model reading, mid-scale, 1 pF range, 5 pF stray (V)
+     - 0.496502
+     - 0.452065
+     - 0.550562
+     -
+   * - Transistor reading, same case (V)
+     - 0.496483
+     - 0.452050
+     - 0.550511
+     -
+   * - model_agreement (% FS)
+     - 0.0019
+     - 0.0016
+     - 0.0052
+     - 0.2
    * - Model reading, 90% of full scale, 0.25 pF range, 5 pF stray (V)
      - 0.892189
      - 0.812422
      - 0.989172
      -
    * - Transistor reading, same case (V)
-     - 0.892089
+     - 0.892083
      - 0.812318
-     - 0.988854
+     - 0.988852
      -
-   * - model_agreement (% FS)
-     - 0.0100
-     - 0.0103
-     - 0.0318
+   * - model_agreement_fine (% FS)
+     - 0.0107
+     - 0.0104
+     - 0.0319
      - 0.2
    * - Model droop, zero input, 4 to 40 us, 125 C, 1 pF range (mV)
      - 0.0985
@@ -372,13 +393,13 @@ from the model bench, `signoff sim signoff/havcap.toml model --corner CORNER
      -
    * - Transistor droop, the leak bench's deck (mV)
      - 0.0985
-     - 0.0579
-     - 0.1758
+     - 0.0580
+     - 0.1757
      -
    * - Droop difference, signed changes (mV)
-     - 0.00000
-     - 0.00023
-     - 0.00069
+     - 0.00002
+     - 0.00025
+     - 0.00080
      - 0.05
    * - model_inl, worst range (% FS, stretch row)
      - 0.00013
@@ -450,6 +471,15 @@ which raises the model's leakage into sum at 125 C on the 1 pF range from
 bench's deck follows within 0.0001 mV. The transistor reading moves by
 0.43 mV, and the agreement from 0.010 to 0.033% of full scale (model bench
 on a patched copy at tt, 22:00 UTC).
+
+The planted fault bias_output_finger_width gives the bias output XNout its
+finger width as w, so it sinks half of the 10 uA from ibp and the
+amplifier's tail and load run at half current. At tt the model's DC gain
+falls from 110.8 to 77.5 dB, its unity-gain frequency from 24.3 to
+12.0 MHz, and the gain term of the mid-scale reading on the 1 pF range
+grows from -0.02 to -0.97 mV (model bench on a patched copy, 22:10 UTC).
+The supply_rejection row catches it at slow_cold and 125 C (0.130 fF/mV
+against 0.1).
 
 6. Range logic
 --------------
@@ -527,7 +557,3 @@ The items below are still open and are on the project's pending list.
      - State
    * - Electrostatic self-test driven by the excitation duty cycle
      - later work, not built
-   * - CPU time of the ramp
-     - the ramp takes about an hour a corner on one thread against the
-       15 minutes planned, so the whole CI run is longer than the 70
-       minutes aimed at

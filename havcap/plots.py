@@ -24,8 +24,9 @@ def ramp_plot(table_path, image_path, title):
     delta = [float(row["cx_minus_cref_pf"]) for row in rows]
     reading = [float(row["reading_v"]) for row in rows]
     feedback = [CAPACITANCE_PF[int(row["range"])] for row in rows]
-    rising = [number for number in range(len(rows)) if 3 <= number <= 102]
-    falling = [number for number in range(len(rows)) if number > 102]
+    peak = delta.index(max(delta))
+    rising = [number for number in range(len(rows)) if 3 <= number <= peak]
+    falling = [number for number in range(len(rows)) if number >= peak]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
     top.plot([delta[n] for n in rising], [reading[n] for n in rising], ".-", ms=3, label="Cx rising")

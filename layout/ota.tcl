@@ -535,8 +535,10 @@ puts "ota extent [box values]"
 gds write $root/build/layout/ota.gds
 
 # Magic leaves EXTBlock out of its GDS, so each rppd gets one over its pSD.
+# A GDS without EXTBlock would extract no resistor, so a failure here stops
+# Magic with an error.
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
+if {[catch {exec $python -c {
 import sys
 import klayout.db as db
 layout = db.Layout()
@@ -546,5 +548,9 @@ for cell in layout.each_cell():
     if cell.name.startswith("rppd_"):
         cell.shapes(extblock).insert(db.Region(cell.shapes(psd)).bbox())
 layout.write(sys.argv[1])
-} $root/build/layout/ota.gds
+} $root/build/layout/ota.gds} message]} {
+    puts stderr "EXTBlock step failed: $message"
+    file delete $root/build/layout/ota.gds
+    quit -noprompt
+}
 quit -noprompt

@@ -35,50 +35,55 @@ and every other block from its schematic with estimated wire loads and
 junction areas on every device. The datasheet (doc/datasheet.rst) gives
 every figure with its view.
 
-Run: `signoff run signoff/havcap.toml` on a copy of the working tree at
-commit 092ab26 (the circuit of this commit, before the model, logic and
-flow benches were added), started 2026-12-24 at 08:32 UTC. The stray bench
-stopped at tt in that run, and was run again with the reltol it now has
-(Design notes, note 28). The model, logic and flow figures come from their
-own benches on the working tree, 08:45 to 09:37 UTC. A clean-clone `.ci/run`
-of commit 16c370c, with an empty HOME and the locked limits beside it
-(10:51 UTC, 110 minutes), ended with SIGNOFF PASS for havcap, ota, tg_rst
-and cf_bank, four planted faults caught, and the same figures for every
-row that was compared. Rows that are not met,
-or not built, are listed in signoff/pending and shown as such. The margin
-is the limit less the worst figure, in the row's unit.
+Run: the clean-clone `.ci/run` of commit 3b11c4e, with an empty HOME and the
+locked limits beside it, started 2026-12-24 at 22:46 UTC and timed with
+`/usr/bin/time -v`. It ended with SIGNOFF PASS for havcap, ota, tg_rst and
+cf_bank and five planted faults caught, in 27.5 minutes on 8 cores and
+141.8 minutes of CPU (Design notes, note 30). Rows that are not met, or not
+built, are listed in signoff/pending and shown as such. The margin is the
+limit less the worst figure, in the row's unit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|
-| function_typical (ramp, wrong conversions) | 0 | 0 of 203 | | | see below | met |
-| function (ramp, wrong conversions) | 0 | 0 of 203 | 0 of 203 | 0 of 203 | see below | met |
+| function_typical (graded ramp, wrong conversions) | 0 | 0 of 68 | | | see below | met |
+| function (graded ramp, wrong conversions) | 0 | 0 of 68 | 0 of 68 | 0 of 68 | see below | met |
 | settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.26 / 2.58 | 2.54 / 2.87 | 2.00 / 2.30 | 1.13 us | met |
-| stray, 1 pF range | 0.25 % | 0.0019 | 0.0029 | 0.0034 | 0.247 % | met |
-| INL, 1 pF range | 0.1 % FS | 0.0004 | 0.0005 | 0.0003 | 0.099 % FS | met |
+| stray, 1 pF range | 0.25 % | 0.0018 | 0.0025 | 0.0033 | 0.247 % | met |
+| INL, 1 pF range | 0.1 % FS | 0.0004 | 0.0004 | 0.0003 | 0.0996 % FS | met |
 | leakage droop at 125 C | 5 mV | 0.099 | 0.058 | 0.176 | 4.82 mV | met |
-| offset, 3 sigma about the mean, 30 samples | 10 mV | 0.001 | 0.001 | 0.024 | 9.98 mV | met |
+| offset, mean and 3 sigma, 30 samples (lower / upper bound) | 10 mV | -0.010 / 0.003 | -0.005 / 0.001 | -0.024 / -0.023 | 9.98 mV | met |
 | noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.164 / 0.228 | 0.167 / 0.233 | 0.162 / 0.225 | 0.067 fF | met |
-| power at typical | 2.5 mW | 1.352 | | | 1.15 mW | met |
+| power at typical | 2.5 mW | 1.309 | | | 1.19 mW | met |
 | stability, smallest phase margin | 60 deg | 77.8 | 78.2 | 77.0 | 17.0 deg | met |
 | startup, bias within 5% after the ramp | 20 us | 0 | 0 | 0 | 20 us | met |
-| model agreement, mid-scale, 1 pF range | 0.2 % FS | 0.0049 | 0.0038 | 0.0091 | 0.19 % FS | met |
+| model agreement, mid-scale, 1 pF range | 0.2 % FS | 0.0019 | 0.0016 | 0.0052 | 0.195 % FS | met |
 | model INL, every range (stretch) | 0.05 % FS | 0.0001 | 0.0001 | 0.0007 | 0.049 % FS | met |
 | logic bench, mismatches | 0 | 0 | | | | met |
 | logic reset, unknown outputs | 0 | 0 | | | | met |
 | flow setup / hold slack, slow and fast Liberty | 0 ns | 154.86 / 0.132 | | | 0.132 ns | met |
 | flow routing violations | 0 | 0 | | | | met |
-| pedestal (project row), 0.25 / 1 / 4 pF, conversions 0 to 9 | 50 mV | 17.4 / 4.0 / 0.8 | 24.7 / 6.0 / 1.4 | 2.9 / 0.3 / 0.2 | 25.3 mV | met |
-| fine_zero (project row), zero-input reading, 0.25 pF | 0.5 mV | 0.074 | 0.138 | 0.123 | 0.36 mV | met |
-| strobe_hold (project row), 20 ns after smpr, 3.2 MHz clock | 0.5 mV | 0.014 | 0.005 | 0.015 | 0.48 mV | met |
+| pedestal (project row), 0.25 / 1 / 4 pF, conversions 0 to 6 | 50 mV | 17.3 / 4.0 / 0.8 | 24.4 / 6.0 / 1.4 | 3.3 / 0.4 / 0.2 | 25.6 mV | met |
+| fine_zero (project row), zero-input reading, 0.25 pF | 0.5 mV | 0.077 | 0.140 | 0.124 | 0.36 mV | met |
+| strobe_hold (project row), 20 ns after smpr, 3.2 MHz clock | 0.5 mV | 0.015 | 0.006 | 0.016 | 0.48 mV | met |
 | supply_rejection (project row), avdd ripple (-40 / 125 C) | 0.1 fF/mV | 0.009 / 0.010 | 0.013 / 0.014 | 0.025 / 0.024 | 0.075 fF/mV | met |
-| shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.181 | 0.141 | 0.12 V | met |
+| shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.180 | 0.139 | 0.12 V | met |
 | sum_vout_coupling (project row), extracted | 1 fF | 0.251 | 0.251 | 0.251 | 0.75 fF | met |
+| model_agreement_fine (project row), 90% FS, 0.25 pF, 5 pF stray | 0.2 % FS | 0.0107 | 0.0104 | 0.0319 | 0.168 % FS | met |
+| model_droop (project row), model against the leak deck, 125 C | 0.05 mV | 0.00002 | 0.00025 | 0.0008 | 0.049 mV | met |
 
-Every conversion of the ramp read within 1% of full scale of
-Vp(Cx - Cref)/(N Cu). Worked from each corner's ramp_readings.csv and Cu
-with the ramp's own formula, the largest reading errors were 1.43 mV at tt,
-1.26 mV at slow_cold and 1.82 mV at fast_hot, against 10 mV. The ramps took
-61 to 69 minutes a corner in that run, beside the other benches on 5 cores.
+The ramp is graded: its steps are 10% of the active range's full scale, and
+2% within 8% of full scale of each threshold, so every threshold is crossed
+with readings in its guard band and just outside it (Design notes, note 32).
+Every conversion read within 1% of full scale of Vp(Cx - Cref)/(N Cu).
+Worked from each corner's ramp_readings.csv and Cu with the ramp's own
+formula, the largest reading errors were 1.40 mV at tt, 1.29 mV at slow_cold
+and 1.93 mV at fast_hot, against 10 mV. The ramps took 18 to 20 minutes a
+corner. The five planted faults were caught by these rows (figure of the
+worst corner): bias_resistor_length by settling (6.38 us),
+bias_output_finger_width by supply_rejection (0.130 fF/mV),
+reset_dummy_halved by pedestal (265 mV), sum_beside_out by
+sum_vout_coupling (3.55 fF) and range_down_on_hi by the logic bench (12,794
+mismatches).
 
 The zero-input reading on the 0.25 pF range was held at -1.46 mV at
 fast_hot by 71 pA of PMOS junction leakage into sum. The bank's series
@@ -121,11 +126,9 @@ built by `make layout`), which is exact and saves a quarter of the ramp's
 CPU time (Design notes, note 21).
 
 The table below gives each drawn block's own rows, from its extracted layout
-in its own configuration (`signoff run signoff/BLOCK.toml` on a copy of the
-working tree at commit 092ab26, 2026-12-24 08:27 UTC, for tg_rst and
-cf_bank, and the clean-clone run of 1b2a93a, 05:31 UTC, for the ota, which
-has not changed since). Each block passes the kit's DRC deck with no
-violation and matches its schematic in LVS.
+in its own configuration (`signoff run signoff/BLOCK.toml` in the
+clean-clone CI run of commit 3b11c4e above). Each block passes the kit's DRC
+deck with no violation and matches its schematic in LVS.
 
 | Block | Layout | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -150,9 +153,13 @@ Two commands do all the set-up on a fresh machine with the tools below:
 Both first install the Python packages of requirements.txt into the python3
 on PATH (or PYTHON). `make demo` runs the ramp deck's short table on
 transistors at tt, up through the three ranges and down again, and writes
-build/demo/ramp_tt.png. It takes about 7 minutes on one core.
+build/demo/ramp_tt.png. In a clean clone, with an empty virtual environment
+first on PATH, it took 5.8 minutes and 348 s of CPU, the package
+installation included (2026-12-24 23:22 UTC).
 `make test` runs the measurement, model and logic tests and then `signoff
 run` on signoff/havcap.toml and on the three drawn blocks' configurations.
+It took 27.5 minutes on 8 cores and 142 minutes of CPU in the run of
+section 1. It has not been run on a machine with two cores.
 The main run simulates every bench at the three locked corners (and 30
 mismatch samples a corner for the offset row), runs the model bench, the
 Icarus logic benches and the OpenROAD flow on havcap_logic, judges each
@@ -168,8 +175,9 @@ and prints the largest difference of a reading (Design notes, note 14).
 The project needs these tools on the machine: ngspice 45 with its XSPICE
 d_cosim and the vlnggen script, Verilator, Icarus Verilog, Magic, Yosys with
 read_slang, OpenROAD, KLayout, OpenROAD-flow-scripts under $FLOW_HOME, the
-IHP SG13G2 kit under $PDK_ROOT, Python 3 with the klayout module (numpy,
-scipy, matplotlib, pytest from requirements.txt) and signoff. signoff is the
+IHP SG13G2 kit under $PDK_ROOT, Python 3 (numpy, scipy, matplotlib and
+pytest from requirements.txt), a Python with the klayout module named by
+$PYTHON_EXE, which the amplifier's layout script runs, and signoff. signoff is the
 project's sign-off tool and is not part of this repository. The last line of
 a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list
