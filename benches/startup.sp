@@ -59,6 +59,7 @@ vunit_out  unit_out 0 pwl(0 1.5 12u 1.5 13u 2.5)
 
 .csparam tstop = {tstop}
 .csparam t_dvdd = {t_dvdd}
+.csparam t_release = {t_release}
 .csparam t_first = {t_first}
 .csparam t_settled = {t_settled}
 .option method=gear reltol=1e-3
@@ -80,6 +81,7 @@ meas tran vref_a avg i(vvref) from=20u to=$&t_dvdd
 let cu = abs(unit_charge)
 let vref_ua = -vref_a * 1e6
 echo "cu_farad = $&cu" > startup_values.txt
+echo "release_s = $&t_release" >> startup_values.txt
 echo "vref_ua_no_dvdd = $&vref_ua" >> startup_values.txt
 echo "exc_drive_peak_v = $&drive_peak" >> startup_values.txt
 echo "vref_peak_ua_no_dvdd = $&vref_peak_ua" >> startup_values.txt

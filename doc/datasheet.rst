@@ -306,7 +306,8 @@ commit 092ab26, whose amplifier and bias are unchanged). They are drawn by
 
 With avdd at 0 and vref at 1.2 V, vref supplies 0.97, 0.81 and 1.42 mA
 (section 2). While dvdd is absent and avdd is up, vref supplies 13.4 to
-15.8 uA, the ladder's own current.
+15.8 uA, the ladder's own current (startup bench, vref_ua_no_dvdd, in the
+same run).
 
 5. Model and transfer curves
 ----------------------------
@@ -453,7 +454,10 @@ the ADC's calibration take out. Against Vp(Cx - Cref)/(N Cu), with Cu the
 unit measured at the corner, the model at fast_hot reads within 0.2 mV on the 0.25 pF
 range and up to 2.9 mV at 115% of full scale on the 4 pF range, where the
 range ratio of the extracted bank (0.21%) shows. The curves below are the
-model's, from the parameters of the same runs
+model's, from the parameters of the model bench runs of 2026-12-24 22:04 to
+22:13 UTC on the circuit of commit 894765e, whose printed parameters equal
+those of the CI run in every digit compared (gain, unity gain, Cf, leakage
+and hold)
 (`python3 -m havcap.model_plots OUTPUT PARAMETERS.json ...`, which writes
 the command into each PNG).
 

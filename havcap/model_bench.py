@@ -13,6 +13,7 @@ import numpy as np
 from . import model
 from .measure import readings, strobe_pairs
 from .post import LEAK_END, LEAK_START, leak_change, logic_level, read_table, read_values
+from .ramp import range_at
 from .raw import read_raw, vector
 from .signals import sample
 
@@ -437,8 +438,7 @@ def core_reading(data, read, level, range_code):
     if len(values) <= read:
         raise BenchError(f"model_core: {len(values)} conversions, {read + 1} expected")
     signal_edge = strobe_pairs(time, smpr, smps, level)[read][1]
-    code = sum(weight * int(sample(time, vector(data, name), signal_edge)[0] > level)
-               for weight, name in ((1, "range0"), (2, "range1")))
+    code = range_at(time, vector(data, "range0"), vector(data, "range1"), level, signal_edge)
     if code != range_code:
         raise BenchError(f"model_core: conversion {read} ran on range {code}, {range_code} expected")
     reference_volts = float(sample(time, vector(data, "vref"), signal_edge)[0])

@@ -149,8 +149,8 @@ def pedestal_figures(folder):
     count = sum(PEDESTAL_RANGES)
     if min(len(steps), len(values), len(strobes)) < count:
         raise SystemExit(f"pedestal: {len(steps)} resets and {len(values)} readings, {count} expected")
-    codes = ramp.range_codes(vector(data, "range0"), vector(data, "range1"), level)
-    ranges = [int(codes[np.searchsorted(time, strobe)]) for strobe in strobes[:count]]
+    bit0, bit1 = vector(data, "range0"), vector(data, "range1")
+    ranges = [ramp.range_at(time, bit0, bit1, level, strobe) for strobe in strobes[:count]]
     expected = [code for code, number in enumerate(PEDESTAL_RANGES) for _ in range(number)]
     if ranges != expected:
         raise SystemExit(f"pedestal: ranges {ranges}, {expected} expected")
@@ -252,7 +252,6 @@ def loop_figures(folder):
 
 
 STARTUP_RAMP_END = 10e-6
-STARTUP_RELEASE = 96 * 312.5e-9 + 100e-9
 STARTUP_IDEAL = 0.5
 
 
@@ -276,7 +275,7 @@ def startup_figures(folder):
             if abs(value - ideal) <= 0.01]
     if not good:
         raise SystemExit("startup: no reading within 1% of full scale")
-    print(f"first_reading_us = {(good[0] - STARTUP_RELEASE) * 1e6:.4f}")
+    print(f"first_reading_us = {(good[0] - values['release_s']) * 1e6:.4f}")
 
 
 def reference_figures(folder):

@@ -27,6 +27,7 @@ FINE_STEP = 0.02
 FINE_ZONE = 0.08
 SETTLING_CONVERSIONS = 3
 MINIMUM_POINTS = 6
+EPSILON = 1e-18                              # F, far below any step
 
 
 @dataclass
@@ -41,18 +42,22 @@ def range_codes(bit0, bit1, level):
     return (np.asarray(bit0) > level).astype(int) + 2 * (np.asarray(bit1) > level).astype(int)
 
 
+def range_at(time, bit0, bit1, level, moment):
+    """Range code of the first time point at or after moment."""
+    return int(range_codes(bit0, bit1, level)[np.searchsorted(time, moment)])
+
+
 def conversions(time, vout, smpr, smps, bit0, bit1, cx, level):
     """Every conversion that has an smpr fall after it, which ends its range decision."""
     reset_edges = crossings(time, smpr, level, -1)
-    codes = range_codes(bit0, bit1, level)
     result = []
     for t_reset, t_signal in strobe_pairs(time, smpr, smps, level):
         later = reset_edges[reset_edges > t_signal]
         if later.size == 0:
             continue
         reading = float(sample(time, vout, t_signal)[0] - sample(time, vout, t_reset)[0])
-        code = int(codes[np.searchsorted(time, t_signal)])
-        next_code = int(codes[np.searchsorted(time, later[0])])
+        code = range_at(time, bit0, bit1, level, t_signal)
+        next_code = range_at(time, bit0, bit1, level, later[0])
         result.append(Conversion(reading, code, float(sample(time, cx, t_signal)[0]), next_code))
     return result
 
@@ -110,6 +115,16 @@ def ideal_next(code, delta):
     return expected_range(code, delta / SPAN[code] * FULL_SCALE)
 
 
+def ideal_ranges(sequence):
+    """Range of every conversion when each decision follows the rule, starting on 4 pF."""
+    code = 2
+    codes = []
+    for delta in sequence:
+        codes.append(code)
+        code = ideal_next(code, delta)
+    return codes
+
+
 def zone(threshold):
     """Fine-step zone of a threshold (value, range)."""
     value, code = threshold
@@ -123,14 +138,14 @@ def _next_point(delta, code, crossed, rising):
     step = COARSE_STEP * SPAN[code]
     for threshold in zones:
         low, high = zone(threshold)
-        inside = low - 1e-18 <= delta <= high - 1e-18 if rising else low + 1e-18 <= delta <= high + 1e-18
-        if inside:
+        # A zone counts from the edge a point enters it by to the edge it leaves by.
+        if (low - EPSILON <= delta < high - EPSILON) if rising else (low + EPSILON < delta <= high + EPSILON):
             step = min(step, FINE_STEP * SPAN[threshold[1]])
     target = delta + direction * step
     for threshold in zones:
         low, high = zone(threshold)
         edge = low if rising else high
-        if direction * (edge - delta) > 1e-18 and direction * (target - edge) > 1e-18:
+        if direction * (edge - delta) > EPSILON and direction * (target - edge) > EPSILON:
             target = edge
     return target
 
@@ -144,7 +159,7 @@ def graded_sequence(top=RAMP_TOP):
     delta = 0.0
     crossed = None
     for rising in (True, False):
-        while (delta < top - 1e-18) if rising else (delta > 1e-18):
+        while (delta < top - EPSILON) if rising else (delta > EPSILON):
             delta = _next_point(delta, code, crossed, rising)
             delta = min(delta, top) if rising else max(delta, 0.0)
             sequence.append(delta)
@@ -166,13 +181,9 @@ def grading_faults(sequence, top=RAMP_TOP):
     if values[:SETTLING_CONVERSIONS] != [0.0] * SETTLING_CONVERSIONS:
         faults.append("the first conversions do not stand at Cref")
     peak = int(np.argmax(values))
-    if abs(values[peak] - top) > 1e-18 or abs(values[-1]) > 1e-18:
+    if abs(values[peak] - top) > EPSILON or abs(values[-1]) > EPSILON:
         faults.append("the ramp does not reach the top and return to Cref")
-    code = 2
-    codes = []
-    for delta in values:
-        codes.append(code)
-        code = ideal_next(code, delta)
+    codes = ideal_ranges(values)
 
     # step sizes
     for number in range(SETTLING_CONVERSIONS, len(values)):
@@ -184,7 +195,7 @@ def grading_faults(sequence, top=RAMP_TOP):
         limit = COARSE_STEP * SPAN[active]
         for threshold in thresholds(active):
             low, high = zone(threshold)
-            if max(low, min(before, after)) < min(high, max(before, after)) - 1e-18:
+            if max(low, min(before, after)) < min(high, max(before, after)) - EPSILON:
                 limit = min(limit, FINE_STEP * SPAN[threshold[1]])
         if step > limit * (1 + 1e-9):
             faults.append(f"conversion {number}: step of {step * 1e15:.2f} fF on range {active}, "

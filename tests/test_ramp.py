@@ -132,11 +132,7 @@ def test_deck_holds_the_graded_table():
 
 
 def test_demo_visits_every_range_both_ways():
-    code = 2
-    visits = []
-    for delta in ramp.demo_sequence():
-        visits.append(code)
-        code = ramp.ideal_next(code, delta)
+    visits = ramp.ideal_ranges(ramp.demo_sequence())
     peak = ramp.demo_sequence().index(max(ramp.demo_sequence()))
     assert set(visits[3:peak + 1]) == {0, 1, 2}
     assert set(visits[peak:]) == {0, 1, 2}
