@@ -535,8 +535,8 @@ puts "ota extent [box values]"
 gds write $root/build/layout/ota.gds
 
 # Magic leaves EXTBlock out of its GDS, so each rppd gets one over its pSD.
-# A GDS without EXTBlock would extract no resistor, so a failure here stops
-# Magic with an error.
+# A GDS without EXTBlock would extract no resistor, so a failure here deletes
+# the GDS and the build stops at its check for the file.
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 if {[catch {exec $python -c {
 import sys

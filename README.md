@@ -39,9 +39,10 @@ Run: the clean-clone `.ci/run` of commit 3b11c4e, with an empty HOME and the
 locked limits beside it, started 2026-12-24 at 22:46 UTC and timed with
 `/usr/bin/time -v`. It ended with SIGNOFF PASS for havcap, ota, tg_rst and
 cf_bank and five planted faults caught, in 27.5 minutes on 8 cores and
-141.8 minutes of CPU (Design notes, note 30). A second clean-clone run, of
-commit ec51cb8 (23:30 UTC), passed in 28.7 minutes and 150.6 minutes of
-CPU with every figure the same. Rows that are not met, or not
+141.8 minutes of CPU (Design notes, note 30). Two more clean-clone runs,
+of commit ec51cb8 (23:30 UTC) and of commit 1027320 with HOME empty
+(2026-12-25 00:04 UTC), passed in 28.7 and 29.1 minutes and 150.6 and
+154.4 minutes of CPU with every figure the same. Rows that are not met, or not
 built, are listed in signoff/pending and shown as such. The margin is the
 limit less the worst figure, in the row's unit.
 
