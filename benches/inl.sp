@@ -14,7 +14,7 @@
 .param cref_val  = 4p
 .param cx_step   = {1p / 1.2 / 8}
 .param stray     = 5p
-.param tstop     = {t_slot0 + 8*tconv + 26*tclk + 100n}
+.param tstop     = {t_slot0 + 8*tconv + 25*tclk + 100n}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

@@ -45,12 +45,12 @@ module logic_tb;
   string rst_row   = "11110000000000000000000000000111";
   string exc_a_row = "11111111111100000000000000000011";
   string exc_b_row = "00000000000001111111111111111000";
-  string cs_row    = "00000111111000000000000000000000";
+  string cs_row    = "00000111110000000000000000000000";
   string track_row = "11100000000000000000000000000111";
   string cth_row   = "00000000000000000000000000110000";
   string cmp_row   = "00000000000000000000000000010000";
   string smpr_row  = "00000000001000000000000000000000";
-  string smps_row  = "00000000000000000000000001000000";
+  string smps_row  = "00000000000000000000000010000000";
 
   localparam logic [1:0] RANGE_025 = 2'd0;
   localparam logic [1:0] RANGE_1   = 2'd1;
@@ -243,6 +243,24 @@ module logic_tb;
   always @(exc_a or exc_b)
     if (checking && exc_a === 1'b1 && exc_b === 1'b1)
       report("exc_a and exc_b on together");
+
+  // Strobe edges
+  // The ADC samples vout after a strobe's fall, so no switch or comparator
+  // control may change on that edge. A reset may.
+  realtime control_changed_at = -1.0;
+  realtime strobe_fell_at     = -2.0;
+
+  always @(rst or exc_a or exc_b or sel or cs or track or cth or cmp or fast) begin
+    control_changed_at = $realtime;
+    if (checking && rst_n === 1'b1 && control_changed_at == strobe_fell_at)
+      report("a control changed on a strobe's falling edge");
+  end
+
+  always @(negedge smpr or negedge smps) begin
+    strobe_fell_at = $realtime;
+    if (checking && rst_n === 1'b1 && control_changed_at == strobe_fell_at)
+      report("a strobe fell on a control's edge");
+  end
 
   // ==========================================================================
   // Comparator model

@@ -8,7 +8,7 @@
 .param t_release = {24*tclk + 100n}
 .param cref_val  = 4p
 .param stray     = 5p
-.param tstop     = {26*tclk + 26*tclk + 100n}
+.param tstop     = {26*tclk + 25*tclk + 100n}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

@@ -12,7 +12,7 @@
 .param stray     = 5p
 .param t_to_1p   = {t_slot0 + 2*tconv + 16*tclk}
 .param t_to_4p   = {t_slot0 + 4*tconv + 16*tclk}
-.param tstop     = {t_slot0 + 6*tconv + 26*tclk + 100n}
+.param tstop     = {t_slot0 + 6*tconv + 25*tclk + 100n}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 

@@ -12,7 +12,7 @@
 .param cref_val  = 4p
 .param cx_val    = {cref_val + 0.5 * 1p / 1.2}
 .param stray     = 5p
-.param tstop     = {t_release + 2*tclk + tconv + 26*tclk + 100n}
+.param tstop     = {t_release + 2*tclk + tconv + 25*tclk + 100n}
 .param t_first   = 6u
 .param t_settled = 4u
 

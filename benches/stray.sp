@@ -9,7 +9,7 @@
 .param cref_val  = 4p
 .param cx_val    = {cref_val + 0.9 * 1p / 1.2}
 .param stray     = 0
-.param tstop     = {26*tclk + 26*tclk + 100n}
+.param tstop     = {26*tclk + 25*tclk + 100n}
 
 xsources avdd dvdd vref clk rst_n havcap_sources tclk={tclk} t_release={t_release}
 vfix    fix 0 {vddd}

@@ -159,18 +159,24 @@ what havcap_seq drives in each slot.
    * - 4
      - reset level
      - rst off
-   * - 5 to 10
+   * - 5 to 9
      - reset level
-     - cs on (comparators follow vout), smpr high in slot 10
+     - cs on (comparators follow vout)
+   * - 10
+     - reset level
+     - cs off, smpr high
    * - 11
      - hold
-     - exc_a still on, so no switch edge falls within a slot of smpr
+     - exc_a still on, so no control changes within a slot of the smpr fall
    * - 12
      - break
      - both excitation phases off
-   * - 13 to 25
+   * - 13 to 24
      - integrate
-     - exc_b on, smps high in slot 25, 4.06 us after the step
+     - exc_b on, smps high in slot 24, 3.75 us after the step
+   * - 25
+     - hold
+     - no control changes within a slot of the smps fall
    * - 26 to 27
      - compare
      - cth on, cmp high in slot 27
@@ -182,7 +188,9 @@ what havcap_seq drives in each slot.
      - rst and track on and exc_b off at 29, exc_a on at 30
 
 The reading is the vout sample at the smps fall less the sample at the smpr
-fall, 4.69 us apart. After rst_n rises, one whole slot passes in the reset
+fall, 4.38 us apart. No control changes on a strobe's falling edge or in
+the slot after it, because the kick of cs or of the comparators'
+preamplifiers reaches vout within a few nanoseconds. After rst_n rises, one whole slot passes in the reset
 state before slot 0, so exc_a never turns on within a slot of an
 asynchronous reset, and fast bypasses the vcm filter resistor until then.
 The range register moves on the edge into slot 0 while the reset switch is
@@ -199,8 +207,10 @@ extracted layouts (capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads, which the table
 calls extracted. Every figure comes from the clean-clone CI run of commit
 3b11c4e, started 2026-12-24 22:46 UTC, whose `signoff run
-signoff/havcap.toml` ended with SIGNOFF PASS. The figures are given as
-tt / slow_cold / fast_hot.
+signoff/havcap.toml` ended with SIGNOFF PASS, except the three rows on late
+ADC samples, which come from `signoff sim` runs of the strobe repair
+(Design notes, note 37). The figures are given as tt / slow_cold /
+fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +223,10 @@ tt / slow_cold / fast_hot.
    * - Function: wrong conversions of the graded 100 kHz Cx ramp, 68 conversions
      - 0
      - 0 / 0 / 0
+     - extracted
+   * - The same with both samples 2, 5 or 20 ns after their strobes
+     - 0
+     - 0 / not run / not run
      - extracted
    * - Settling to 0.1% FS, 0.25 pF, 5 pF stray, -40 / 125 C (us)
      - 4
@@ -258,9 +272,13 @@ tt / slow_cold / fast_hot.
      - 0.5
      - 0.077 / 0.140 / 0.124
      - extracted
-   * - Reset level 20 ns after the smpr fall, 0.25 pF (mV)
+   * - vout 2, 5 and 20 ns after each smpr and smps fall against the fall, every range (mV)
      - 0.5
-     - 0.015 / 0.006 / 0.016
+     - 0.0045 / 0.0072 / 0.0023
+     - extracted
+   * - Zero-input reading with both samples 2, 5 or 20 ns late, every range (mV)
+     - 0.5
+     - 0.081 / 0.139 / 0.122
      - extracted
    * - Supply rejection, 1 kHz to 1 MHz, 0.25 pF, -40 / 125 C (fF/mV)
      - 0.1
@@ -318,7 +336,7 @@ A0 at the range's feedback factor, 1/(1 + 1/(A0 beta)) with
 beta = Cf/(Cf + Cx + Cref + Cstray + Cplate + Cin), the settling of the
 integration against the closed-loop time constant 1/(2 pi UGF beta), the
 reset injection that is left after the reset level is subtracted, the
-leakage into sum over the 4.69 us between the samples, the drift of the held
+leakage into sum over the 4.38 us between the samples, the drift of the held
 vcm while the track switch is open, which sum follows with the noise gain
 Ctot/Cf, and the noise of the amplifier and of the held vcm through the
 two-sample filter 4 sin^2(pi f T). Every parameter comes from a block
@@ -497,7 +515,7 @@ kit's KLayout DRC deck is not run on the logic's GDS, so the violation count
 is the detailed router's.
 
 The table below gives the logic's figures from `signoff sim
-signoff/havcap.toml flow` and `... logic`, 2026-12-24 09:36 UTC, on the RTL
+signoff/havcap.toml flow` and `... logic`, 2026-12-25 08:59 UTC, on the RTL
 of this datasheet.
 
 .. list-table::
@@ -507,13 +525,13 @@ of this datasheet.
      - Value
      - Limit
    * - Cells after synthesis
-     - 101 (1958 um2)
+     - 111 (2038 um2)
      -
    * - Worst setup slack, slow and fast Liberty (ns)
-     - 154.86
+     - 154.85
      - 0 or more
    * - Worst hold slack, slow and fast Liberty (ns)
-     - 0.132
+     - 0.130
      - 0 or more
    * - Routing violations after detailed route
      - 0
@@ -528,7 +546,9 @@ of this datasheet.
 The logic bench (benches/logic_tb.sv) drives every range with every pair of
 hi and lo, fix with each fix_range code, resets at 19 slot positions and
 240 random conversions, and compares every output in every slot with a
-reference model of the slot table and range rule. The reset test
+reference model of the slot table and range rule. It also reports any
+switch or comparator control that changes on the edge on which smpr or smps
+falls. The reset test
 (benches/logic_reset_tb.sv) asserts rst_n before the first clock edge and
 in mid-conversion, with the inputs known and unknown. The planted fault
 range_down_on_hi, the down step taken from hi in place of lo, gives 12,794

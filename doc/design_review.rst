@@ -17,7 +17,8 @@ from the first sign-off run with the blocks extracted. Findings 23 to 29 come
 from a review of the drawn core, which ran each failing case before it was
 recorded, and finding 30 from the fine_zero row that its repairs added.
 Findings 31 to 37 come from a review of the model, logic and flow as built,
-with every bench timed alone at tt on one thread. The table below lists
+with every bench timed alone at tt on one thread, and finding 38 from an
+ADC that samples a few nanoseconds after the strobe's fall. The table below lists
 every finding that held, its failing case, its severity, the fix and the
 test or run that covers it.
 
@@ -114,7 +115,7 @@ test or run that covers it.
        lags by 20 ns.
      - Lesser
      - exc_a stays on through slot 11, slot 12 is the break and integration
-       starts in slot 13. smps still falls 4.06 us after the step.
+       starts in slot 13.
      - pedestal bench (strobe_hold_mv, a row of the project's own), the
        settle bench until finding 26.
    * - 12
@@ -247,8 +248,7 @@ test or run that covers it.
        times slow, so the reset level had 8.75 us to settle instead of
        2.19 us.
      - Lesser
-     - strobe_hold is taken from the pedestal bench at the 3.2 MHz clock,
-       conversions 0 to 9 on the 0.25 pF range.
+     - strobe_hold is taken from the pedestal bench at the 3.2 MHz clock.
      - strobe_hold row, every corner.
    * - 27
      - With avdd at 0 and vref at 1.2 V, the p+ of the vref-side excitation
@@ -359,3 +359,9 @@ test or run that covers it.
      - Lesser
      - The versions tested are pinned.
      - .ci/run on a clean clone.
+   * - 38
+     - cth rose as smps fell and cs fell as smpr fell, so an ADC sampling
+       5 ns late read up to 29 mV.
+     - Serious
+     - smps in slot 24, cs off at slot 10 (design note 37).
+     - strobe_hold, late_zero, function_late, every corner.

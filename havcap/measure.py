@@ -23,10 +23,23 @@ def strobe_pairs(time, smpr, smps, level):
     return falling_pairs(time, smpr, smps, level)
 
 
-def readings(time, vout, smpr, smps, level):
-    """Reading of every conversion: vout at the smps fall less vout at the smpr fall before it."""
-    return [float(sample(time, vout, t_signal)[0] - sample(time, vout, t_reset)[0])
+def readings(time, vout, smpr, smps, level, lag=0.0):
+    """Reading of every conversion: vout at the smps fall less vout at the smpr fall before it.
+
+    With lag, both samples are taken that long after their falls, as by an
+    ADC that samples late.
+    """
+    return [float(sample(time, vout, t_signal + lag)[0] - sample(time, vout, t_reset + lag)[0])
             for t_reset, t_signal in strobe_pairs(time, smpr, smps, level)]
+
+
+def strobe_hold(time, vout, strobes, lags):
+    """Largest move of vout from each strobe time to each lag after it."""
+    strobes = np.asarray(strobes, dtype=float)
+    if strobes.size == 0 or len(lags) == 0:
+        raise ValueError("strobe_hold needs strobes and lags")
+    at_edge = sample(time, vout, strobes)
+    return float(max(np.max(np.abs(sample(time, vout, strobes + lag) - at_edge)) for lag in lags))
 
 
 def reset_steps(time, vout, rst, smpr, level):

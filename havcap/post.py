@@ -9,11 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ramp
-from .signals import crossings, sample
+from .model import SAMPLE_INTERVAL
+from .signals import crossings
 from .raw import read_raw, vector
 
 REFERENCE_VOLTS = 1.2
 REFERENCE_CX = 4e-12
+ADC_LAGS = (2e-9, 5e-9, 20e-9)               # ADC sample times after a strobe's fall
 
 
 def run_folder():
@@ -63,6 +65,18 @@ def ramp_figures(folder):
         print(f"wrong conversion {number}: {reason}")
     print(f"conversions = {len(items)}")
     print(f"wrong_conversions = {len(wrong)}")
+
+    # the same judgement with the ADC sampling late
+    late = set()
+    for lag in ADC_LAGS:
+        late_items = ramp.conversions(
+            time, vector(data, "vout"), vector(data, "smpr"), vector(data, "smps"),
+            vector(data, "range0"), vector(data, "range1"), vector(data, "cx_value"),
+            logic_level(), lag)
+        for number, reason in ramp.judge(late_items, REFERENCE_VOLTS, REFERENCE_CX, unit, expected):
+            print(f"wrong conversion {number} sampled {lag * 1e9:.0f} ns late: {reason}")
+            late.add(number if number is not None else reason)
+    print(f"late_wrong_conversions = {len(late)}")
 
 
 def transient(folder, name):
@@ -135,41 +149,38 @@ def offset_figures(folder):
 
 
 PEDESTAL_RANGES = (3, 2, 2)                  # conversions on 0.25, 1 and 4 pF, in that order
-STROBE_LAG = 20e-9
 
 
 def pedestal_figures(folder):
     data, time = transient(folder, "pedestal.raw")
     level = logic_level()
     vout = vector(data, "vout")
-    smpr = vector(data, "smpr")
+    smpr, smps = vector(data, "smpr"), vector(data, "smps")
     steps = measure.reset_steps(time, vout, vector(data, "xrig.rst"), smpr, level)
-    values = measure.readings(time, vout, smpr, vector(data, "smps"), level)
-    strobes = crossings(time, smpr, level, -1)
+    pairs = measure.strobe_pairs(time, smpr, smps, level)
     count = sum(PEDESTAL_RANGES)
-    if min(len(steps), len(values), len(strobes)) < count:
-        raise SystemExit(f"pedestal: {len(steps)} resets and {len(values)} readings, {count} expected")
+    if min(len(steps), len(pairs)) < count:
+        raise SystemExit(f"pedestal: {len(steps)} resets and {len(pairs)} readings, {count} expected")
+    pairs = np.array(pairs[:count])
     bit0, bit1 = vector(data, "range0"), vector(data, "range1")
-    ranges = [ramp.range_at(time, bit0, bit1, level, strobe) for strobe in strobes[:count]]
+    ranges = [ramp.range_at(time, bit0, bit1, level, strobe) for strobe in pairs[:, 0]]
     expected = [code for code, number in enumerate(PEDESTAL_RANGES) for _ in range(number)]
     if ranges != expected:
         raise SystemExit(f"pedestal: ranges {ranges}, {expected} expected")
     steps = steps[:count]
-    values = values[:count]
+    values = measure.readings(time, vout, smpr, smps, level)[:count]
     for number, (code, step, value) in enumerate(zip(ranges, steps, values)):
         print(f"conversion {number}: range {code}, step {step * 1e3:+.3f} mV, reading {value * 1e3:+.4f} mV")
     fine = [number for number, code in enumerate(ranges) if code == 0]
     print(f"pedestal_mv = {max(abs(step) for step in steps) * 1e3:.4f}")
     print(f"zero_mv = {max(abs(values[number]) for number in fine) * 1e3:.4f}")
 
-    # An ADC strobe that lags smpr by 20 ns must see the same reset level.
-    fine_strobes = strobes[fine]
-    before = sample(time, vout, fine_strobes)
-    after = sample(time, vout, fine_strobes + STROBE_LAG)
-    print(f"strobe_hold_mv = {np.max(np.abs(after - before)) * 1e3:.4f}")
+    # An ADC that samples late must read what the strobe edges read.
+    late = [value for lag in ADC_LAGS for value in measure.readings(time, vout, smpr, smps, level, lag)[:count]]
+    print(f"strobe_hold_mv = {measure.strobe_hold(time, vout, pairs.ravel(), ADC_LAGS) * 1e3:.4f}")
+    print(f"late_zero_mv = {max(abs(value) for value in late) * 1e3:.4f}")
 
 
-NOISE_INTERVAL = 15 * 312.5e-9
 OPERATING_POINT_LIMIT = 0.1
 
 
@@ -184,7 +195,7 @@ def noise_figures(folder):
     operating_point(folder / "noise_op.txt")
     data = read_raw(folder / "noise.raw")
     rms = measure.two_sample_noise(vector(data, "frequency"), vector(data, "onoise_spectrum"),
-                                   NOISE_INTERVAL)
+                                   SAMPLE_INTERVAL)
     unit = read_values(folder / "noise_unit.txt")["cu_farad"]
     if not 0.1e-12 < unit < 0.5e-12:
         raise SystemExit(f"noise: unit capacitor of {unit:.4g} F is not a 0.25 pF unit")
@@ -225,8 +236,8 @@ def ripple_figures(folder):
 
     # referred to Cx, fF per mV of ripple
     scale = unit / REFERENCE_VOLTS * FARAD_PER_VOLT_TO_FF_PER_MV
-    worst_hz, worst = measure.worst_supply_gain(frequency, gain, NOISE_INTERVAL, RIPPLE_LOW, RIPPLE_HIGH)
-    point = measure.supply_gain_at(frequency, gain, NOISE_INTERVAL, RIPPLE_POINT)
+    worst_hz, worst = measure.worst_supply_gain(frequency, gain, SAMPLE_INTERVAL, RIPPLE_LOW, RIPPLE_HIGH)
+    point = measure.supply_gain_at(frequency, gain, SAMPLE_INTERVAL, RIPPLE_POINT)
     print(f"cu_ff = {unit * 1e15:.3f}")
     print(f"worst_khz = {worst_hz / 1e3:.3f}")
     print(f"supply_22khz_ff_per_mv = {point * scale:.5f}")

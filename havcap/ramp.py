@@ -47,15 +47,18 @@ def range_at(time, bit0, bit1, level, moment):
     return int(range_codes(bit0, bit1, level)[np.searchsorted(time, moment)])
 
 
-def conversions(time, vout, smpr, smps, bit0, bit1, cx, level):
-    """Every conversion that has an smpr fall after it, which ends its range decision."""
+def conversions(time, vout, smpr, smps, bit0, bit1, cx, level, lag=0.0):
+    """Every conversion that has an smpr fall after it, which ends its range decision.
+
+    With lag, vout is sampled that long after each strobe's fall.
+    """
     reset_edges = crossings(time, smpr, level, -1)
     result = []
     for t_reset, t_signal in strobe_pairs(time, smpr, smps, level):
         later = reset_edges[reset_edges > t_signal]
         if later.size == 0:
             continue
-        reading = float(sample(time, vout, t_signal)[0] - sample(time, vout, t_reset)[0])
+        reading = float(sample(time, vout, t_signal + lag)[0] - sample(time, vout, t_reset + lag)[0])
         code = range_at(time, bit0, bit1, level, t_signal)
         next_code = range_at(time, bit0, bit1, level, later[0])
         result.append(Conversion(reading, code, float(sample(time, cx, t_signal)[0]), next_code))

@@ -42,7 +42,10 @@ module havcap_seq (
   // because their capacitors still hold the last conversion's levels and
   // would pass charge into sum through the closing switch. track opens the
   // vcm hold a slot before the reset switch, while the integrator still
-  // follows its + input at unity gain.
+  // follows its + input at unity gain. No control changes on a strobe's
+  // falling edge or in the slot after it, because the ADC samples vout after
+  // the edge, and the kick of cs or of the preamplifiers (cth) reaches vout
+  // within nanoseconds.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rst   <= 1'b1;
@@ -61,12 +64,12 @@ module havcap_seq (
       rst   <= (slot_next <= 5'd3) || (slot_next >= 5'd29);
       exc_a <= (slot_next <= 5'd11) || (slot_next >= 5'd30);
       exc_b <= (slot_next >= 5'd13) && (slot_next <= 5'd28);
-      cs    <= (slot_next >= 5'd5) && (slot_next <= 5'd10);
+      cs    <= (slot_next >= 5'd5) && (slot_next <= 5'd9);
       track <= (slot_next <= 5'd2) || (slot_next >= 5'd29);
       cth   <= (slot_next == 5'd26) || (slot_next == 5'd27);
       cmp   <= (slot_next == 5'd27);
       smpr  <= (slot_next == 5'd10);
-      smps  <= (slot_next == 5'd25);
+      smps  <= (slot_next == 5'd24);
       fast  <= 1'b0;
     end
   end

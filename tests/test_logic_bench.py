@@ -40,8 +40,9 @@ def test_clean_rtl_gives_no_errors(tmp_path, capsys):
 @pytest.mark.parametrize("name, old, new", [
     ("havcap_range.sv", "!lo_sync[1] && range", "!hi_sync[1] && range"),
     ("havcap_range.sv", "(fix || decided)", "(fix || 1'b1)"),
-    ("havcap_seq.sv", "(slot_next >= 5'd5) && (slot_next <= 5'd10)",
-     "(slot_next >= 5'd4) && (slot_next <= 5'd10)"),
+    ("havcap_seq.sv", "(slot_next >= 5'd5) && (slot_next <= 5'd9)",
+     "(slot_next >= 5'd4) && (slot_next <= 5'd9)"),
+    ("havcap_seq.sv", "smps  <= (slot_next == 5'd24)", "smps  <= (slot_next == 5'd25)"),
     ("havcap_seq.sv", "end else if (!ready) begin\n      fast  <= 1'b0;",
      "end else if (1'b0) begin\n      fast  <= 1'b0;"),
 ])

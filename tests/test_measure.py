@@ -96,6 +96,43 @@ def test_readings_of_two_conversions():
     assert measure.readings(time, vout, smpr, smps, 0.6) == pytest.approx([0.2, 0.7], abs=1e-6)
 
 
+def kicked_conversion(kick_after_smpr, kick_after_smps):
+    """One conversion whose vout is kicked from 3 to 13 ns after each strobe's fall."""
+    time = np.linspace(0, 10e-6, 100001)
+    smpr = np.where((time > 3e-6) & (time < 3.3e-6), 1.2, 0.0)
+    smps = np.where((time > 8e-6) & (time < 8.3e-6), 1.2, 0.0)
+    vout = 1.5 + np.where(time > 5e-6, 0.2, 0.0)
+    vout += np.where((time > 3.303e-6) & (time < 3.313e-6), kick_after_smpr, 0.0)
+    vout += np.where((time > 8.303e-6) & (time < 8.313e-6), kick_after_smps, 0.0)
+    return time, vout, smpr, smps
+
+
+def test_late_readings_see_a_kick_after_the_strobe():
+    time, vout, smpr, smps = kicked_conversion(0.001, 0.004)
+    assert measure.readings(time, vout, smpr, smps, 0.6) == pytest.approx([0.2], abs=1e-6)
+    assert measure.readings(time, vout, smpr, smps, 0.6, 2e-9) == pytest.approx([0.2], abs=1e-6)
+    assert measure.readings(time, vout, smpr, smps, 0.6, 5e-9) == pytest.approx([0.203], abs=1e-6)
+    assert measure.readings(time, vout, smpr, smps, 0.6, 20e-9) == pytest.approx([0.2], abs=1e-6)
+
+
+def test_strobe_hold_takes_the_larger_move_both_ways():
+    for first, second in ((0.001, -0.004), (-0.004, 0.001)):
+        time, vout, smpr, smps = kicked_conversion(first, second)
+        strobes = [3.3e-6, 8.3e-6]
+        assert measure.strobe_hold(time, vout, strobes, (2e-9, 5e-9, 20e-9)) == pytest.approx(0.004, abs=1e-6)
+        assert measure.strobe_hold(time, vout, strobes, (2e-9, 20e-9)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_strobe_hold_refuses_missing_strobes_and_samples_outside():
+    time, vout, smpr, smps = kicked_conversion(0.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.strobe_hold(time, vout, [], (5e-9,))
+    with pytest.raises(ValueError):
+        measure.strobe_hold(time, vout, [3.3e-6], ())
+    with pytest.raises(ValueError):
+        measure.strobe_hold(time, vout, [10e-6], (5e-9,))
+
+
 def pedestal_record(steps, period=10e-6, points=20001):
     """Reset from 9.5 us to 2 us of each period, vout stepping 50 ns after rst falls.
 
@@ -334,7 +371,8 @@ def test_ripple_figures_in_ff_per_mv(tmp_path, capsys):
     post.ripple_figures(tmp_path)
     figures = printed_figures(capsys.readouterr().out)
     assert figures["supply_ff_per_mv"] == pytest.approx(0.125, rel=1e-3)
-    weight = 2 * np.sin(np.pi * 22e3 * SAMPLE_INTERVAL)
+    # smpr falls on the edge into slot 11 and smps on the edge into slot 25.
+    weight = 2 * np.sin(np.pi * 22e3 * 14 * 312.5e-9)
     assert figures["supply_22khz_ff_per_mv"] == pytest.approx(0.3 * weight * 0.25e-12 / 1.2 * 1e12, rel=1e-3)
 
 
@@ -387,6 +425,7 @@ def test_pedestal_figures_per_range(tmp_path, capsys):
     # zero_mv takes the 0.25 pF conversions alone
     assert float(figures["zero_mv"]) == pytest.approx(0.4, abs=0.01)
     assert float(figures["strobe_hold_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["late_zero_mv"]) == pytest.approx(3.0, abs=0.01)
 
 
 def test_pedestal_figures_refuse_wrong_ranges(tmp_path):

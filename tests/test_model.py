@@ -3,7 +3,9 @@
 # ============================================================================
 import json
 import math
+import re
 from dataclasses import asdict, replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -90,6 +92,21 @@ def test_settling_error_is_first_order():
     beta = model.feedback_factor(params.at(27), 0, cx)
     expected = 1.2 * 0.1e-12 / 0.25e-12 * (1 - math.exp(-2 * math.pi * 1e6 * beta * model.STEP_TO_SIGNAL))
     assert model.reading(cx, 0, params, 27) == pytest.approx(expected, rel=1e-9)
+
+
+def test_timing_follows_the_sequencer():
+    # A strobe high in slot N falls on the edge into slot N + 1; the step is
+    # exc_b's rise.
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "havcap_seq.sv").read_text()
+
+    def first_slot(name, relation):
+        found = re.search(rf"\b{name}\s*<=\s*\(slot_next {relation} 5'd(\d+)\)", text)
+        assert found, f"{name} not found in havcap_seq"
+        return int(found.group(1))
+
+    step = first_slot("exc_b", ">=")
+    assert model.RESET_TO_STEP == pytest.approx((step - first_slot("smpr", "==") - 1) * model.SLOT)
+    assert model.STEP_TO_SIGNAL == pytest.approx((first_slot("smps", "==") + 1 - step) * model.SLOT)
 
 
 def test_charge_into_sum_lowers_the_reading():

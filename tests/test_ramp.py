@@ -112,6 +112,11 @@ def test_conversions_from_waveforms():
     # Swapped strobes give the negative of the reading.
     swapped = ramp.conversions(time, vout, smps, smpr, bit0, bit1, cx, 0.6)
     assert swapped[0].reading < 0
+    # A kick of 20 mV for 10 ns after the smps fall reaches a late sample alone.
+    kicked = vout + np.where((time % 10e-6 > 8.302e-6) & (time % 10e-6 < 8.312e-6), 0.02, 0.0)
+    late = ramp.conversions(time, kicked, smpr, smps, bit0, bit1, cx, 0.6, 5e-9)
+    assert late[0].reading == pytest.approx(0.32, abs=1e-3)
+    assert ramp.conversions(time, kicked, smpr, smps, bit0, bit1, cx, 0.6)[0].reading == pytest.approx(0.3, abs=1e-3)
 
 
 # ----------------------------------------------------------------------------
