@@ -33,25 +33,39 @@ XP2  d2   thr  ps   avss sg13_hv_nmos w=32u  l=1u    ng=8 as=7.28p ad=6.08p ps=4
 XC1  on1  cth  d1   avss sg13_hv_nmos w=4u   l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u   ; headroom at 3.0 V
 XC2  on2  cth  d2   avss sg13_hv_nmos w=4u   l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u
 XRS  ps   avss avss rppd w=0.5u l=315u                                                           ; 160 kohm, 5 to 10 uA
-XRL1 avdd on1  avss rppd w=1u   l=387u                                                           ; 100 kohm, 0.5 V drop at 3.0 V
-XRL2 avdd on2  avss rppd w=1u   l=387u
+XRL1 ld   on1  avss rppd w=1u   l=387u                                                           ; 100 kohm, 0.5 V drop at 3.0 V
+XRL2 ld   on2  avss rppd w=1u   l=387u
+
+* preamplifier load supply
+* The latch input gates hang on the 100 kohm loads, and their channels
+* would carry them above avdd as the precharge lifts tail. So the loads are
+* supplied only while cth is high, the outputs fall through them to avss
+* once cth falls, and cmp stays high until they are there.
+XPL  ld   cthb avdd avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; 20 mV at 10 uA
+XNL  ld   cthb avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; outputs fall in 5 ns, no kick on the latch
 
 * latch input pair
 XM1  x1   on2  tail avss sg13_hv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; 5 mV sigma, divided by preamp gain
 XM2  x2   on1  tail avss sg13_hv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XM0  tail clk  avss avss sg13_hv_nmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; weak tail, longer integration
+XM0  tail ck   avss avss sg13_hv_nmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; weak tail, longer integration
 
 * latch
-XM3  o1   o2   x1   avss sg13_hv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u   ; 4 um2 against latch offset
-XM4  o2   o1   x2   avss sg13_hv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XM3  o1   o2   x1   avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; small gate, so the precharge lifts o1 and o2 little
+XM4  o2   o1   x2   avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XM5  o1   o2   avdd avdd sg13_hv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XM6  o2   o1   avdd avdd sg13_hv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
+* latch clock
+* Edges of a few ns, so the precharge devices pass little of the clock to
+* x and o as they turn off, and lift the losing side slowly enough for the
+* winning side's gate to stay near avdd.
+XRC  clk  ck   avss rppd w=1u   l=387u                                                           ; 100 kohm into about 20 fF, 2 ns edges
+
 * precharge
-XR1  o1   clk  avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; resets within a slot
-XR2  o2   clk  avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XR3  x1   clk  avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XR4  x2   clk  avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XR1  o1   ck   avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; resets within a slot
+XR2  o2   ck   avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XR3  x1   ck   avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XR4  x2   ck   avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * output inverters
 * The latch outputs drive only these equal inverters, because a load that
@@ -62,14 +76,14 @@ XI2N i2   o2   avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 XI2P i2   o2   avdd avdd sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * SR latch
-XS1N q1   i2   avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; logic, minimum
-XS1M q1   q2   avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XS1P p1   i2   avdd avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; series pair, twice the NMOS
-XS1Q q1   q2   p1   avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XS2N q2   i1   avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XS2M q2   q1   avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XS2P p2   i1   avdd avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XS2Q q2   q1   p2   avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* Ratioed, so no node floats between stacked devices, where a gate edge
+* would lift it above avdd.
+XS1N q1   i2   avss avss sg13_hv_nmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; set, beats XK1P, slow to limit the kick on q2
+XS2N q2   i1   avss avss sg13_hv_nmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; reset, beats XK2P
+XK1N q1   q2   avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XK1P q1   q2   avdd avdd sg13_hv_pmos w=0.5u l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   ; weak keeper
+XK2N q2   q1   avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XK2P q2   q1   avdd avdd sg13_hv_pmos w=0.5u l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
 * output buffer
 XONA q    q2   avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; drives level_dn

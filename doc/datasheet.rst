@@ -179,13 +179,14 @@ what havcap_seq drives in each slot.
      - no control changes within a slot of the smps fall
    * - 26 to 27
      - compare
-     - cth on, cmp high in slot 27
+     - cth on (preamplifiers), cmp high from slot 27
    * - 28
      - decide
-     - hi and lo registered, next range chosen
+     - cth off, so the preamplifier outputs fall to avss before the latch
+       is released, hi and lo registered, next range chosen
    * - 29 to 31
      - restore
-     - rst and track on and exc_b off at 29, exc_a on at 30
+     - rst and track on and exc_b and cmp off at 29, exc_a on at 30
 
 The reading is the vout sample at the smps fall less the sample at the smpr
 fall, 4.38 us apart. No control changes on a strobe's falling edge or in
@@ -209,8 +210,9 @@ calls extracted. Every figure comes from the clean-clone CI run of commit
 3b11c4e, started 2026-12-24 22:46 UTC, whose `signoff run
 signoff/havcap.toml` ended with SIGNOFF PASS, except the three rows on late
 ADC samples, which come from `signoff sim` runs of the strobe repair
-(Design notes, note 37). The figures are given as tt / slow_cold /
-fast_hot.
+(Design notes, note 37), and the comparator's transistor voltages, from the
+stress bench's runs of the comparator repair (note 38). The figures are
+given as tt / slow_cold / fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +228,7 @@ fast_hot.
      - extracted
    * - The same with both samples 2, 5 or 20 ns after their strobes
      - 0
-     - 0 / not run / not run
+     - 0 / 0 / 0
      - extracted
    * - Settling to 0.1% FS, 0.25 pF, 5 pF stray, -40 / 125 C (us)
      - 4
@@ -287,6 +289,10 @@ fast_hot.
    * - Excitation drive while avdd ramps without dvdd (V)
      - 0.3
      - 0.181 / 0.180 / 0.139
+     - extracted
+   * - Largest voltage across two terminals of a comparator transistor, three decisions (V)
+     - 3.6
+     - 3.54 / 3.30 / 3.76 (not met)
      - extracted
    * - Coupling from vout to sum beside the selected units (fF)
      - 1
@@ -515,7 +521,7 @@ kit's KLayout DRC deck is not run on the logic's GDS, so the violation count
 is the detailed router's.
 
 The table below gives the logic's figures from `signoff sim
-signoff/havcap.toml flow` and `... logic`, 2026-12-25 08:59 UTC, on the RTL
+signoff/havcap.toml flow` and `... logic`, 2026-12-25 09:16 UTC, on the RTL
 of this datasheet.
 
 .. list-table::
@@ -525,13 +531,13 @@ of this datasheet.
      - Value
      - Limit
    * - Cells after synthesis
-     - 111 (2038 um2)
+     - 103 (2039 um2)
      -
    * - Worst setup slack, slow and fast Liberty (ns)
-     - 154.85
+     - 154.86
      - 0 or more
    * - Worst hold slack, slow and fast Liberty (ns)
-     - 0.130
+     - 0.131
      - 0 or more
    * - Routing violations after detailed route
      - 0
@@ -581,3 +587,7 @@ The items below are still open and are on the project's pending list.
      - State
    * - Electrostatic self-test driven by the excitation duty cycle
      - later work, not built
+   * - Comparator transistor voltages at fast_hot
+     - 3.76 V against 3.6 V after five recorded attempts (Design notes,
+       note 38). At a 3.6 V supply the switching nodes pass their rails
+       by up to 0.16 V for under a nanosecond

@@ -17,8 +17,9 @@ from the first sign-off run with the blocks extracted. Findings 23 to 29 come
 from a review of the drawn core, which ran each failing case before it was
 recorded, and finding 30 from the fine_zero row that its repairs added.
 Findings 31 to 37 come from a review of the model, logic and flow as built,
-with every bench timed alone at tt on one thread, and finding 38 from an
-ADC that samples a few nanoseconds after the strobe's fall. The table below lists
+with every bench timed alone at tt on one thread. Finding 38 came from an
+ADC that samples a few nanoseconds after the strobe's fall, and finding 39
+from the comparators' transistor voltages. The table below lists
 every finding that held, its failing case, its severity, the fix and the
 test or run that covers it.
 
@@ -365,3 +366,10 @@ test or run that covers it.
      - Serious
      - smps in slot 24, cs off at slot 10 (design note 37).
      - strobe_hold, late_zero, function_late, every corner.
+   * - 39
+     - Latch input gates on 100 kohm loads were carried to 4.8 V by the
+       comparators' precharge.
+     - Serious
+     - Loads switched by cth, cmp a slot longer, slow latch clock, ratioed
+       SR latch (design note 38).
+     - comparator_voltage, unmet at fast_hot.

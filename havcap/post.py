@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ramp
+from . import measure, ramp, terminals
 from .model import SAMPLE_INTERVAL
 from .signals import crossings
 from .raw import read_raw, vector
@@ -311,6 +311,21 @@ def reference_figures(folder):
     print(f"reference_diff_mv = {max(differences):.4f}")
 
 
+STRESS_CELLS = ("comparator",)
+STRESS_SHOWN = 5
+
+
+def stress_figures(folder):
+    data = read_raw(folder / "stress.raw")
+    found = terminals.devices(terminals.simulated_netlist(folder), STRESS_CELLS)
+    peaks = terminals.peak_voltages(found, data)
+    worst = sorted(peaks, key=peaks.get, reverse=True)
+    for name in worst[:STRESS_SHOWN]:
+        print(f"device {name}: {peaks[name]:.4f} V")
+    print(f"devices = {len(peaks)}")
+    print(f"terminal_peak_v = {peaks[worst[0]]:.4f}")
+
+
 BENCHES = {
     "ramp": ramp_figures,
     "settle": settle_figures,
@@ -324,6 +339,7 @@ BENCHES = {
     "loop": loop_figures,
     "startup": startup_figures,
     "reference": reference_figures,
+    "stress": stress_figures,
 }
 
 

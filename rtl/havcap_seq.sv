@@ -67,7 +67,7 @@ module havcap_seq (
       cs    <= (slot_next >= 5'd5) && (slot_next <= 5'd9);
       track <= (slot_next <= 5'd2) || (slot_next >= 5'd29);
       cth   <= (slot_next == 5'd26) || (slot_next == 5'd27);
-      cmp   <= (slot_next == 5'd27);
+      cmp   <= (slot_next == 5'd27) || (slot_next == 5'd28);
       smpr  <= (slot_next == 5'd10);
       smps  <= (slot_next == 5'd24);
       fast  <= 1'b0;

@@ -44,7 +44,9 @@ of commit ec51cb8 (23:30 UTC) and of commit 1027320 with HOME empty
 (2026-12-25 00:04 UTC), passed in 28.7 and 29.1 minutes and 150.6 and
 154.4 minutes of CPU with every figure the same. The rows function_late,
 strobe_hold and late_zero and the flow's slack come from `signoff sim` runs
-of the strobe repair (Design notes, note 37, and the datasheet's section 6). Rows that are not met, or not
+of the strobe repair (Design notes, note 37, and the datasheet's section 6),
+and comparator_voltage from the stress bench's runs of the comparator repair
+(note 38). Rows that are not met, or not
 built, are listed in signoff/pending and shown as such. The margin is the
 limit less the worst figure, in the row's unit.
 
@@ -52,7 +54,7 @@ limit less the worst figure, in the row's unit.
 |---|---|---|---|---|---|---|
 | function_typical (graded ramp, wrong conversions) | 0 | 0 of 68 | | | see below | met |
 | function (graded ramp, wrong conversions) | 0 | 0 of 68 | 0 of 68 | 0 of 68 | see below | met |
-| function_late (project row), the same with both samples 2, 5 or 20 ns late | 0 | 0 of 68 | not run | not run | | met at tt |
+| function_late (project row), the same with both samples 2, 5 or 20 ns late | 0 | 0 of 68 | 0 of 68 | 0 of 68 | | met |
 | settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.26 / 2.58 | 2.54 / 2.87 | 2.00 / 2.30 | 1.13 us | met |
 | stray, 1 pF range | 0.25 % | 0.0018 | 0.0025 | 0.0033 | 0.247 % | met |
 | INL, 1 pF range | 0.1 % FS | 0.0004 | 0.0004 | 0.0003 | 0.0996 % FS | met |
@@ -66,7 +68,7 @@ limit less the worst figure, in the row's unit.
 | model INL, every range (stretch) | 0.05 % FS | 0.0001 | 0.0001 | 0.0007 | 0.049 % FS | met |
 | logic bench, mismatches | 0 | 0 | | | | met |
 | logic reset, unknown outputs | 0 | 0 | | | | met |
-| flow setup / hold slack, slow and fast Liberty | 0 ns | 154.85 / 0.130 | | | 0.130 ns | met |
+| flow setup / hold slack, slow and fast Liberty | 0 ns | 154.86 / 0.131 | | | 0.131 ns | met |
 | flow routing violations | 0 | 0 | | | | met |
 | pedestal (project row), 0.25 / 1 / 4 pF, conversions 0 to 6 | 50 mV | 17.3 / 4.0 / 0.8 | 24.4 / 6.0 / 1.4 | 3.3 / 0.4 / 0.2 | 25.6 mV | met |
 | fine_zero (project row), zero-input reading, 0.25 pF | 0.5 mV | 0.077 | 0.140 | 0.124 | 0.36 mV | met |
@@ -74,6 +76,7 @@ limit less the worst figure, in the row's unit.
 | late_zero (project row), zero-input reading sampled 2, 5 or 20 ns late, every range | 0.5 mV | 0.081 | 0.139 | 0.122 | 0.36 mV | met |
 | supply_rejection (project row), avdd ripple (-40 / 125 C) | 0.1 fF/mV | 0.009 / 0.010 | 0.013 / 0.014 | 0.025 / 0.024 | 0.075 fF/mV | met |
 | shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.180 | 0.139 | 0.12 V | met |
+| comparator_voltage (project row), largest voltage across two terminals of a comparator transistor | 3.6 V | 3.54 | 3.30 | 3.76 | -0.16 V | not met at fast_hot, pending |
 | sum_vout_coupling (project row), extracted | 1 fF | 0.251 | 0.251 | 0.251 | 0.75 fF | met |
 | model_agreement_fine (project row), 90% FS, 0.25 pF, 5 pF stray | 0.2 % FS | 0.0107 | 0.0104 | 0.0319 | 0.168 % FS | met |
 | model_droop (project row), model against the leak deck, 125 C | 0.05 mV | 0.00002 | 0.00025 | 0.0008 | 0.049 mV | met |
