@@ -126,7 +126,8 @@ havcap_logic has the ports below.
      - switch and comparator controls
    * - smpr, smps
      - out
-     - ADC strobes; the ADC samples vout on their falling edges
+     - ADC strobes. The ADC samples vout on their falling edges, at most
+       20 ns after them
    * - range[1:0]
      - out
      - range of the conversion in progress
