@@ -36,6 +36,8 @@ xsensor   cx_plate cr_plate sum_plate cx_count cx_value sensor cref={cref_val} c
 .option method=gear reltol=1e-3
 .control
 set filetype=binary
+* The post script takes every comparator transistor from the run's netlist
+* and stops on a terminal whose node is not saved here.
 save v(avdd) v(vout) v(smpr) v(smps)
 foreach node cmp_h cs_h cs_hb cth_h cth_hb t_hi t_lo q_hi q_lo
   save v(xrig.xcore.{$node})

@@ -49,11 +49,8 @@ def ramp_figures(folder):
     expected = len(ramp.demo_sequence() if values["demo"] else ramp.graded_sequence())
     if values["conversions"] != expected:
         raise SystemExit(f"ramp: the deck ran {values['conversions']:.0f} conversions, its table has {expected}")
-    time = vector(data, "time")
-    items = ramp.conversions(
-        time, vector(data, "vout"), vector(data, "smpr"), vector(data, "smps"),
-        vector(data, "range0"), vector(data, "range1"), vector(data, "cx_value"),
-        logic_level())
+    signals = [vector(data, name) for name in ("time", "vout", "smpr", "smps", "range0", "range1", "cx_value")]
+    items = ramp.conversions(*signals, logic_level())
     wrong = ramp.judge(items, REFERENCE_VOLTS, REFERENCE_CX, unit, expected)
 
     with open(folder / "ramp_readings.csv", "w") as table:
@@ -69,10 +66,7 @@ def ramp_figures(folder):
     # the same judgement with the ADC sampling late
     late = set()
     for lag in ADC_LAGS:
-        late_items = ramp.conversions(
-            time, vector(data, "vout"), vector(data, "smpr"), vector(data, "smps"),
-            vector(data, "range0"), vector(data, "range1"), vector(data, "cx_value"),
-            logic_level(), lag)
+        late_items = ramp.conversions(*signals, logic_level(), lag)
         for number, reason in ramp.judge(late_items, REFERENCE_VOLTS, REFERENCE_CX, unit, expected):
             print(f"wrong conversion {number} sampled {lag * 1e9:.0f} ns late: {reason}")
             late.add(number if number is not None else reason)
@@ -176,7 +170,8 @@ def pedestal_figures(folder):
     print(f"zero_mv = {max(abs(values[number]) for number in fine) * 1e3:.4f}")
 
     # An ADC that samples late must read what the strobe edges read.
-    late = [value for lag in ADC_LAGS for value in measure.readings(time, vout, smpr, smps, level, lag)[:count]]
+    late = [value for lag in ADC_LAGS
+            for value in measure.readings(time, vout, smpr, smps, level, lag)[:count]]
     print(f"strobe_hold_mv = {measure.strobe_hold(time, vout, pairs.ravel(), ADC_LAGS) * 1e3:.4f}")
     print(f"late_zero_mv = {max(abs(value) for value in late) * 1e3:.4f}")
 

@@ -43,7 +43,7 @@ def simulated_netlist(folder):
     lines = []
     for line in (folder / "run.sp").read_text().splitlines():
         match = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, re.IGNORECASE)
-        if match and (folder / match.group(1)).is_file() and not match.group(1).startswith("/"):
+        if match and not match.group(1).startswith("/") and (folder / match.group(1)).is_file():
             lines.append((folder / match.group(1)).read_text())
         else:
             lines.append(line)
