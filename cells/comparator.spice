@@ -85,6 +85,13 @@ XK1P q1   q2   avdd avdd sg13_hv_pmos w=0.5u l=2u    ng=1 as=0.17p ad=0.17p ps=1
 XK2N q2   q1   avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XK2P q2   q1   avdd avdd sg13_hv_pmos w=0.5u l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
+* power-up preset
+* The weak keepers left the latch near its balance point while avdd ramped,
+* and its late flip stopped a mismatch run with a collapsed time step. These
+* capacitors start it with q low, and the first decision sets it.
+XCQ1 q1   avss cap_cmim w=3.7u l=3.7u                                                            ; 20 fF, about twice q1's other load
+XCQ2 q2   avdd cap_cmim w=3.7u l=3.7u                                                            ; 20 fF, about twice q2's other load
+
 * output buffer
 XONA q    q2   avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; drives level_dn
 XOPA q    q2   avdd avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u

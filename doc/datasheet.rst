@@ -293,7 +293,7 @@ given as tt / slow_cold / fast_hot.
      - extracted
    * - Largest voltage across two terminals of a comparator transistor, three decisions (V)
      - 3.6
-     - 3.54 / 3.30 / 3.76 (not met)
+     - 3.54 / 3.30 / 3.74 (not met)
      - extracted
    * - Coupling from vout to sum beside the selected units (fF)
      - 1
@@ -589,6 +589,6 @@ The items below are still open and are on the project's pending list.
    * - Electrostatic self-test driven by the excitation duty cycle
      - later work, not built
    * - Comparator transistor voltages at fast_hot
-     - 3.76 V against 3.6 V after five recorded attempts (Design notes,
-       note 38). At a 3.6 V supply the switching nodes pass their rails
-       by up to 0.16 V for under a nanosecond
+     - 3.74 V against 3.6 V after five recorded attempts (Design notes,
+       notes 38 and 39). At a 3.6 V supply the switching nodes pass their rails
+       by up to 0.14 V for under a nanosecond

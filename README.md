@@ -76,7 +76,7 @@ limit less the worst figure, in the row's unit.
 | late_zero (project row), zero-input reading sampled 2, 5 or 20 ns late, every range | 0.5 mV | 0.081 | 0.139 | 0.122 | 0.36 mV | met |
 | supply_rejection (project row), avdd ripple (-40 / 125 C) | 0.1 fF/mV | 0.009 / 0.010 | 0.013 / 0.014 | 0.025 / 0.024 | 0.075 fF/mV | met |
 | shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.180 | 0.139 | 0.12 V | met |
-| comparator_voltage (project row), largest voltage across two terminals of a comparator transistor | 3.6 V | 3.54 | 3.30 | 3.76 | -0.16 V | not met at fast_hot, pending |
+| comparator_voltage (project row), largest voltage across two terminals of a comparator transistor | 3.6 V | 3.54 | 3.30 | 3.74 | -0.14 V | not met at fast_hot, pending |
 | sum_vout_coupling (project row), extracted | 1 fF | 0.251 | 0.251 | 0.251 | 0.75 fF | met |
 | model_agreement_fine (project row), 90% FS, 0.25 pF, 5 pF stray | 0.2 % FS | 0.0107 | 0.0104 | 0.0319 | 0.168 % FS | met |
 | model_droop (project row), model against the leak deck, 125 C | 0.05 mV | 0.00002 | 0.00025 | 0.0008 | 0.049 mV | met |
