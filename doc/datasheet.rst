@@ -208,11 +208,9 @@ simulated with the amplifier, the reset switch and the bank from their
 extracted layouts (capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads, which the table
 calls extracted. Every figure comes from the clean-clone CI run of commit
-3b11c4e, started 2026-12-24 22:46 UTC, whose `signoff run
-signoff/havcap.toml` ended with SIGNOFF PASS, except the three rows on late
-ADC samples, which come from `signoff sim` runs of the strobe repair
-(Design notes, note 37), and the comparator's transistor voltages, from the
-stress bench's runs of the comparator repair (note 38). The figures are
+33a916c, started 2026-12-25 09:51 UTC, whose `signoff run
+signoff/havcap.toml` ended with SIGNOFF OPEN, because the comparator's
+transistor voltages miss their row at fast_hot (section 8). The figures are
 given as tt / slow_cold / fast_hot.
 
 .. list-table::
@@ -237,11 +235,11 @@ given as tt / slow_cold / fast_hot.
      - extracted
    * - Reading change for 0 to 5 pF stray, 1 pF range (%)
      - 0.25
-     - 0.0018 / 0.0025 / 0.0033
+     - 0.0019 / 0.0027 / 0.0034
      - extracted
    * - End-point INL, nine steps, 1 pF range (% FS)
      - 0.1
-     - 0.00038 / 0.00038 / 0.00034
+     - 0.00038 / 0.00037 / 0.00041
      - extracted
    * - Zero-input droop, 4 to 40 us, 125 C, 1 pF range (mV)
      - 5
@@ -249,15 +247,15 @@ given as tt / slow_cold / fast_hot.
      - extracted
    * - Zero-input error before trim, mean less and plus 3 sigma, 30 samples (mV)
      - 10
-     - -0.010 to 0.003, -0.005 to 0.001, -0.024 to -0.023
+     - -0.011 to 0.002, -0.008 to 0.000, -0.024 to -0.023
      - extracted, mismatch
    * - Input-referred noise, 0.25 pF, 5 pF stray, -40 / 125 C (fF rms, estimate from .noise)
      - 0.3
-     - 0.164 / 0.228, 0.167 / 0.233, 0.162 / 0.225
+     - 0.160 / 0.224, 0.164 / 0.229, 0.159 / 0.221
      - extracted
    * - Supply power at typical (mW)
      - 2.5
-     - 1.309
+     - 1.310
      - extracted
    * - Phase margin, worst of reset and 4 pF loops (deg)
      - 60 or more
@@ -269,11 +267,11 @@ given as tt / slow_cold / fast_hot.
      - extracted
    * - Reset pedestal, 0.25 / 1 / 4 pF, conversions 0 to 6 (mV)
      - 50
-     - 17.3 / 4.0 / 0.8, 24.4 / 6.0 / 1.4, 3.3 / 0.4 / 0.2
+     - 17.2 / 4.0 / 0.8, 24.4 / 5.9 / 1.4, 3.3 / 0.4 / 0.2
      - extracted
    * - Zero-input reading, 0.25 pF range, conversions 0 to 2 (mV)
      - 0.5
-     - 0.077 / 0.140 / 0.124
+     - 0.082 / 0.139 / 0.121
      - extracted
    * - vout 2, 5 and 20 ns after each smpr and smps fall against the fall, every range (mV)
      - 0.5
@@ -281,11 +279,11 @@ given as tt / slow_cold / fast_hot.
      - extracted
    * - Zero-input reading with both samples 2, 5 or 20 ns late, every range (mV)
      - 0.5
-     - 0.081 / 0.139 / 0.122
+     - 0.081 / 0.139 / 0.121
      - extracted
    * - Supply rejection, 1 kHz to 1 MHz, 0.25 pF, -40 / 125 C (fF/mV)
      - 0.1
-     - 0.009 / 0.010, 0.013 / 0.014, 0.025 / 0.024
+     - 0.009 / 0.010, 0.013 / 0.013, 0.024 / 0.024
      - extracted
    * - Excitation drive while avdd ramps without dvdd (V)
      - 0.3
@@ -301,20 +299,21 @@ given as tt / slow_cold / fast_hot.
      - extracted
    * - Model against transistors, mid-scale, 1 pF range, 5 pF stray (% FS)
      - 0.2
-     - 0.0019 / 0.0016 / 0.0052
+     - 0.0021 / 0.0017 / 0.0053
      - model and extracted
    * - Model against transistors, 90% of full scale, 0.25 pF, 5 pF stray (% FS)
      - 0.2
-     - 0.0107 / 0.0104 / 0.0319
+     - 0.0112 / 0.0113 / 0.0321
      - model and extracted
    * - Model against transistors, zero-input droop at 125 C, 1 pF range (mV)
      - 0.05
-     - 0.00002 / 0.00025 / 0.0008
+     - 0.00002 / 0.00026 / 0.0008
      - model and extracted
 
-Every conversion of the ramp read within 1.40, 1.29 and 1.93 mV of
+Every conversion of the ramp read within 1.40, 1.29 and 1.92 mV of
 Vp(Cx - Cref)/(N Cu) at tt, slow_cold and fast_hot, against the 10 mV band,
-with Cu the unit measured at the corner. The ramp's steps are 10% of the
+with Cu the unit measured at the corner, both at the strobe edges and with
+both samples 2, 5 or 20 ns late. The ramp's steps are 10% of the
 active range's full scale, and 2% within 8% of full scale of each
 threshold, in 68 conversions from Cref to Cref + 3 pF and back.
 The noise is an estimate from .noise, because ngspice has no periodic noise
@@ -322,9 +321,8 @@ analysis and its devices are silent in transient. The curves below are the
 settling at tt and 125 C and at slow_cold and -40 C from the same run's
 settle bench, and the noise against temperature from the noise bench at
 four temperatures (`signoff sim signoff/havcap.toml noise --corner CORNER
---at temp=-40,27,85,125`, 2026-12-24 08:40 to 08:55 UTC, on the circuit of
-commit 092ab26, whose amplifier and bias are unchanged). They are drawn by
-`python3 -m havcap.plots settle` and `... noise`.
+--at temp=-40,27,85,125`, 2026-12-25 10:23 UTC, on commit 33a916c). They
+are drawn by `python3 -m havcap.plots settle` and `... noise`.
 
 .. image:: settle.png
 .. image:: noise_temp.png
@@ -371,8 +369,8 @@ the droop row fails for a model without leakage, since the smallest droop
 is 0.058 mV.
 
 The table below gives the comparisons and the main parameters. It comes
-from the model bench in the clean-clone CI run of commit 3b11c4e
-(2026-12-24 22:46 UTC).
+from the model bench in the clean-clone CI run of commit 33a916c
+(2026-12-25 09:51 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -385,32 +383,32 @@ from the model bench in the clean-clone CI run of commit 3b11c4e
    * - Model reading, mid-scale, 1 pF range, 5 pF stray (V)
      - 0.496502
      - 0.452065
-     - 0.550562
+     - 0.550564
      -
    * - Transistor reading, same case (V)
-     - 0.496483
-     - 0.452050
+     - 0.496481
+     - 0.452048
      - 0.550511
      -
    * - model_agreement (% FS)
-     - 0.0019
-     - 0.0016
-     - 0.0052
+     - 0.0021
+     - 0.0017
+     - 0.0053
      - 0.2
    * - Model reading, 90% of full scale, 0.25 pF range, 5 pF stray (V)
-     - 0.892189
-     - 0.812422
-     - 0.989172
+     - 0.892175
+     - 0.812403
+     - 0.989166
      -
    * - Transistor reading, same case (V)
-     - 0.892083
-     - 0.812318
-     - 0.988852
+     - 0.892062
+     - 0.812289
+     - 0.988845
      -
    * - model_agreement_fine (% FS)
-     - 0.0107
-     - 0.0104
-     - 0.0319
+     - 0.0112
+     - 0.0113
+     - 0.0321
      - 0.2
    * - Model droop, zero input, 4 to 40 us, 125 C, 1 pF range (mV)
      - 0.0985
@@ -424,13 +422,13 @@ from the model bench in the clean-clone CI run of commit 3b11c4e
      -
    * - Droop difference, signed changes (mV)
      - 0.00002
-     - 0.00025
+     - 0.00026
      - 0.00080
      - 0.05
    * - model_inl, worst range (% FS, stretch row)
-     - 0.00013
-     - 0.00007
-     - 0.00070
+     - 0.00018
+     - 0.00014
+     - 0.00075
      - 0.05
    * - Amplifier DC gain, reset level / lowest over the swing (dB)
      - 110.8 / 110.0
@@ -479,12 +477,9 @@ the ADC's calibration take out. Against Vp(Cx - Cref)/(N Cu), with Cu the
 unit measured at the corner, the model at fast_hot reads within 0.2 mV on the 0.25 pF
 range and up to 2.9 mV at 115% of full scale on the 4 pF range, where the
 range ratio of the extracted bank (0.21%) shows. The curves below are the
-model's, from the parameters of the model bench runs of 2026-12-24 22:04 to
-22:13 UTC on the circuit of commit 894765e, whose printed parameters equal
-those of the CI run in every digit compared (gain, unity gain, Cf, leakage
-and hold)
-(`python3 -m havcap.model_plots OUTPUT PARAMETERS.json ...`, which writes
-the command into each PNG).
+model's, from the parameters that the model bench wrote at each corner in
+the CI run above (`python3 -m havcap.model_plots OUTPUT PARAMETERS.json
+...`, which writes the command into each PNG).
 
 .. image:: model_transfer_range0.png
 .. image:: model_transfer_range1.png
@@ -492,23 +487,23 @@ the command into each PNG).
 .. image:: model_error_fast_hot.png
 
 The planted fault reset_dummy_halved draws the reset switch's sum-side
-dummy at half its width, and the pedestal row catches it (182 mV against
-50 mV at tt on the 0.25 pF range). Its injection cancels in the reading, so
+dummy at half its width, and the pedestal row catches it (183 mV against
+50 mV at tt on the 0.25 pF range in the CI run above). Its injection cancels in the reading, so
 the model's reading does not move. The smaller dummy leaks less out of sum,
 which raises the model's leakage into sum at 125 C on the 1 pF range from
 2.31 to 4.14 pA and its droop from 0.099 to 0.164 mV at tt, and the leak
 bench's deck follows within 0.0001 mV. The transistor reading moves by
 0.43 mV, and the agreement from 0.010 to 0.033% of full scale (model bench
-on a patched copy at tt, 22:00 UTC).
+on a patched copy of commit 894765e at tt, 2026-12-24 22:00 UTC).
 
 The planted fault bias_output_finger_width gives the bias output XNout its
 finger width as w, so it sinks half of the 10 uA from ibp and the
 amplifier's tail and load run at half current. At tt the model's DC gain
 falls from 110.8 to 77.5 dB, its unity-gain frequency from 24.3 to
 12.0 MHz, and the gain term of the mid-scale reading on the 1 pF range
-grows from -0.02 to -0.97 mV (model bench on a patched copy, 22:10 UTC).
-The supply_rejection row catches it at slow_cold and 125 C (0.130 fF/mV
-against 0.1).
+grows from -0.02 to -0.97 mV (model bench on a patched copy of commit
+894765e, 2026-12-24 22:10 UTC). The supply_rejection row catches it at
+slow_cold and 125 C (0.128 fF/mV against 0.1 in the CI run above).
 
 6. Range logic
 --------------

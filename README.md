@@ -35,20 +35,15 @@ and every other block from its schematic with estimated wire loads and
 junction areas on every device. The datasheet (doc/datasheet.rst) gives
 every figure with its view.
 
-Run: the clean-clone `.ci/run` of commit 3b11c4e, with an empty HOME and the
-locked limits beside it, started 2026-12-24 at 22:46 UTC and timed with
-`/usr/bin/time -v`. It ended with SIGNOFF PASS for havcap, ota, tg_rst and
-cf_bank and five planted faults caught, in 27.5 minutes on 8 cores and
-141.8 minutes of CPU (Design notes, note 30). Two more clean-clone runs,
-of commit ec51cb8 (23:30 UTC) and of commit 1027320 with HOME empty
-(2026-12-25 00:04 UTC), passed in 28.7 and 29.1 minutes and 150.6 and
-154.4 minutes of CPU with every figure the same. The rows function_late,
-strobe_hold and late_zero and the flow's slack come from `signoff sim` runs
-of the strobe repair (Design notes, note 37, and the datasheet's section 6),
-and comparator_voltage from the stress bench's runs of the comparator repair
-(note 38). Rows that are not met, or not
-built, are listed in signoff/pending and shown as such. The margin is the
-limit less the worst figure, in the row's unit.
+Run: the clean-clone `.ci/run` of commit 33a916c, with an empty HOME and the
+locked limits beside it, started 2026-12-25 at 09:51 UTC and timed with
+`/usr/bin/time -v`. It passed in 29.1 minutes on 8 cores and 150.0 minutes
+of CPU (Design notes, note 30), with all five planted faults caught.
+`signoff run` ended with SIGNOFF PASS for ota, tg_rst and cf_bank and with
+SIGNOFF OPEN for havcap, because the comparator_voltage row misses at
+fast_hot and stands on the pending list (Design notes, note 38). Rows that
+are not met, or not built, are listed in signoff/pending and shown as such.
+The margin is the limit less the worst figure, in the row's unit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -56,30 +51,30 @@ limit less the worst figure, in the row's unit.
 | function (graded ramp, wrong conversions) | 0 | 0 of 68 | 0 of 68 | 0 of 68 | see below | met |
 | function_late (project row), the same with both samples 2, 5 or 20 ns late | 0 | 0 of 68 | 0 of 68 | 0 of 68 | | met |
 | settling, 0.25 pF, 5 pF stray (-40 / 125 C) | 4 us | 2.26 / 2.58 | 2.54 / 2.87 | 2.00 / 2.30 | 1.13 us | met |
-| stray, 1 pF range | 0.25 % | 0.0018 | 0.0025 | 0.0033 | 0.247 % | met |
-| INL, 1 pF range | 0.1 % FS | 0.0004 | 0.0004 | 0.0003 | 0.0996 % FS | met |
+| stray, 1 pF range | 0.25 % | 0.0019 | 0.0027 | 0.0034 | 0.247 % | met |
+| INL, 1 pF range | 0.1 % FS | 0.0004 | 0.0004 | 0.0004 | 0.0996 % FS | met |
 | leakage droop at 125 C | 5 mV | 0.099 | 0.058 | 0.176 | 4.82 mV | met |
-| offset, mean and 3 sigma, 30 samples (lower / upper bound) | 10 mV | -0.010 / 0.003 | -0.005 / 0.001 | -0.024 / -0.023 | 9.98 mV | met |
-| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.164 / 0.228 | 0.167 / 0.233 | 0.162 / 0.225 | 0.067 fF | met |
-| power at typical | 2.5 mW | 1.309 | | | 1.19 mW | met |
+| offset, mean and 3 sigma, 30 samples (lower / upper bound) | 10 mV | -0.011 / 0.002 | -0.008 / 0.000 | -0.024 / -0.023 | 9.98 mV | met |
+| noise from .noise, estimate (-40 / 125 C) | 0.3 fF | 0.160 / 0.224 | 0.164 / 0.229 | 0.159 / 0.221 | 0.071 fF | met |
+| power at typical | 2.5 mW | 1.310 | | | 1.19 mW | met |
 | stability, smallest phase margin | 60 deg | 77.8 | 78.2 | 77.0 | 17.0 deg | met |
 | startup, bias within 5% after the ramp | 20 us | 0 | 0 | 0 | 20 us | met |
-| model agreement, mid-scale, 1 pF range | 0.2 % FS | 0.0019 | 0.0016 | 0.0052 | 0.195 % FS | met |
-| model INL, every range (stretch) | 0.05 % FS | 0.0001 | 0.0001 | 0.0007 | 0.049 % FS | met |
+| model agreement, mid-scale, 1 pF range | 0.2 % FS | 0.0021 | 0.0017 | 0.0053 | 0.195 % FS | met |
+| model INL, every range (stretch) | 0.05 % FS | 0.0002 | 0.0001 | 0.0008 | 0.049 % FS | met |
 | logic bench, mismatches | 0 | 0 | | | | met |
 | logic reset, unknown outputs | 0 | 0 | | | | met |
 | flow setup / hold slack, slow and fast Liberty | 0 ns | 154.86 / 0.131 | | | 0.131 ns | met |
 | flow routing violations | 0 | 0 | | | | met |
-| pedestal (project row), 0.25 / 1 / 4 pF, conversions 0 to 6 | 50 mV | 17.3 / 4.0 / 0.8 | 24.4 / 6.0 / 1.4 | 3.3 / 0.4 / 0.2 | 25.6 mV | met |
-| fine_zero (project row), zero-input reading, 0.25 pF | 0.5 mV | 0.077 | 0.140 | 0.124 | 0.36 mV | met |
+| pedestal (project row), 0.25 / 1 / 4 pF, conversions 0 to 6 | 50 mV | 17.2 / 4.0 / 0.8 | 24.4 / 5.9 / 1.4 | 3.3 / 0.4 / 0.2 | 25.6 mV | met |
+| fine_zero (project row), zero-input reading, 0.25 pF | 0.5 mV | 0.082 | 0.139 | 0.121 | 0.36 mV | met |
 | strobe_hold (project row), vout 2, 5 and 20 ns after each strobe's fall, every range | 0.5 mV | 0.0045 | 0.0072 | 0.0023 | 0.49 mV | met |
-| late_zero (project row), zero-input reading sampled 2, 5 or 20 ns late, every range | 0.5 mV | 0.081 | 0.139 | 0.122 | 0.36 mV | met |
-| supply_rejection (project row), avdd ripple (-40 / 125 C) | 0.1 fF/mV | 0.009 / 0.010 | 0.013 / 0.014 | 0.025 / 0.024 | 0.075 fF/mV | met |
+| late_zero (project row), zero-input reading sampled 2, 5 or 20 ns late, every range | 0.5 mV | 0.081 | 0.139 | 0.121 | 0.36 mV | met |
+| supply_rejection (project row), avdd ripple (-40 / 125 C) | 0.1 fF/mV | 0.009 / 0.010 | 0.013 / 0.013 | 0.024 / 0.024 | 0.076 fF/mV | met |
 | shifter_powerup (project row), drive without dvdd | 0.3 V | 0.181 | 0.180 | 0.139 | 0.12 V | met |
 | comparator_voltage (project row), largest voltage across two terminals of a comparator transistor | 3.6 V | 3.54 | 3.30 | 3.74 | -0.14 V | not met at fast_hot, pending |
 | sum_vout_coupling (project row), extracted | 1 fF | 0.251 | 0.251 | 0.251 | 0.75 fF | met |
-| model_agreement_fine (project row), 90% FS, 0.25 pF, 5 pF stray | 0.2 % FS | 0.0107 | 0.0104 | 0.0319 | 0.168 % FS | met |
-| model_droop (project row), model against the leak deck, 125 C | 0.05 mV | 0.00002 | 0.00025 | 0.0008 | 0.049 mV | met |
+| model_agreement_fine (project row), 90% FS, 0.25 pF, 5 pF stray | 0.2 % FS | 0.0112 | 0.0113 | 0.0321 | 0.168 % FS | met |
+| model_droop (project row), model against the leak deck, 125 C | 0.05 mV | 0.00002 | 0.00026 | 0.0008 | 0.049 mV | met |
 
 The ramp is graded: its steps are 10% of the active range's full scale, and
 2% within 8% of full scale of each threshold, so every threshold is crossed
@@ -87,10 +82,10 @@ with readings in its guard band and just outside it (Design notes, note 32).
 Every conversion read within 1% of full scale of Vp(Cx - Cref)/(N Cu).
 Worked from each corner's ramp_readings.csv and Cu with the ramp's own
 formula, the largest reading errors were 1.40 mV at tt, 1.29 mV at slow_cold
-and 1.93 mV at fast_hot, against 10 mV. The ramps took 18 to 20 minutes a
-corner. The five planted faults were caught by these rows (figure of the
+and 1.92 mV at fast_hot, against 10 mV, both at the strobe edges and with
+both samples 2, 5 or 20 ns late. The ramps took 19 to 22 minutes a corner. The five planted faults were caught by these rows (figure of the
 worst corner): bias_resistor_length by settling (6.38 us),
-bias_output_finger_width by supply_rejection (0.130 fF/mV),
+bias_output_finger_width by supply_rejection (0.128 fF/mV),
 reset_dummy_halved by pedestal (265 mV), sum_beside_out by
 sum_vout_coupling (3.55 fF) and range_down_on_hi by the logic bench (12,794
 mismatches).
@@ -137,7 +132,7 @@ CPU time (Design notes, note 21).
 
 The table below gives each drawn block's own rows, from its extracted layout
 in its own configuration (`signoff run signoff/BLOCK.toml` in the
-clean-clone CI run of commit 3b11c4e above). Each block passes the kit's DRC
+clean-clone CI run of commit 33a916c above). Each block passes the kit's DRC
 deck with no violation and matches its schematic in LVS.
 
 | Block | Layout | Own row | tt | slow_cold | fast_hot |
@@ -168,7 +163,7 @@ first on PATH, it took 5.8 minutes and 348 s of CPU, the package
 installation included (2026-12-24 23:22 UTC).
 `make test` runs the measurement, model and logic tests and then `signoff
 run` on signoff/havcap.toml and on the three drawn blocks' configurations.
-It took 27.5 minutes on 8 cores and 142 minutes of CPU in the run of
+It took 29.1 minutes on 8 cores and 150 minutes of CPU in the run of
 section 1. It has not been run on a machine with two cores.
 The main run simulates every bench at the three locked corners (and 30
 mismatch samples a corner for the offset row), runs the model bench, the
