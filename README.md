@@ -158,9 +158,12 @@ Two commands do all the set-up on a fresh machine with the tools below:
 Both first install the Python packages of requirements.txt into the python3
 on PATH (or PYTHON). `make demo` runs the ramp deck's short table on
 transistors at tt, up through the three ranges and down again, and writes
-build/demo/ramp_tt.png. In a clean clone, with an empty virtual environment
-first on PATH, it took 5.8 minutes and 348 s of CPU, the package
-installation included (2026-12-24 23:22 UTC).
+build/demo/ramp_tt.png. Its ngspice run took 8.1 minutes in a working tree
+with the logic, layouts and packages already built (2026-12-25 10:25 UTC).
+Before the comparator repair of design note 38 it took 5.8 minutes and
+348 s of CPU in a clean clone with an empty virtual environment first on
+PATH, the package installation included; that clean-clone timing has not
+been repeated.
 `make test` runs the measurement, model and logic tests and then `signoff
 run` on signoff/havcap.toml and on the three drawn blocks' configurations.
 It took 29.1 minutes on 8 cores and 150 minutes of CPU in the run of
