@@ -190,14 +190,14 @@ what havcap_seq drives in each slot.
      - rst and track on and exc_b and cmp off at 29, exc_a on at 30
 
 The reading is the vout sample at the smps fall less the sample at the smpr
-fall, 4.38 us apart. No control changes on a strobe's falling edge or in
-the slot after it, because the kick of cs or of the comparators'
-preamplifiers reaches vout within a few nanoseconds. After rst_n rises, one whole slot passes in the reset
-state before slot 0, so exc_a never turns on within a slot of an
-asynchronous reset, and fast bypasses the vcm filter resistor until then.
-The range register moves on the edge into slot 0 while the reset switch is
-closed, one range at a time. A reading above 90% of full scale never moves
-the range down, even with lo low.
+fall, 4.38 us apart. No control changes on a strobe's falling edge or in the
+slot after it, because the kick of cs or of the comparators' preamplifiers
+reaches vout within a few nanoseconds. After rst_n rises, one whole slot
+passes in the reset state before slot 0, so exc_a never turns on within a
+slot of an asynchronous reset, and fast bypasses the vcm filter resistor
+until then. The range register moves on the edge into slot 0 while the reset
+switch is closed, one range at a time. A reading above 90% of full scale
+never moves the range down, even with lo low.
 
 4. Electrical characteristics
 -----------------------------
@@ -486,15 +486,15 @@ the CI run above (`python3 -m havcap.model_plots OUTPUT PARAMETERS.json
 .. image:: model_transfer_range2.png
 .. image:: model_error_fast_hot.png
 
-The planted fault reset_dummy_halved draws the reset switch's sum-side
-dummy at half its width, and the pedestal row catches it (183 mV against
-50 mV at tt on the 0.25 pF range in the CI run above). Its injection cancels in the reading, so
-the model's reading does not move. The smaller dummy leaks less out of sum,
-which raises the model's leakage into sum at 125 C on the 1 pF range from
-2.31 to 4.14 pA and its droop from 0.099 to 0.164 mV at tt, and the leak
-bench's deck follows within 0.0001 mV. The transistor reading moves by
-0.43 mV, and the agreement from 0.010 to 0.033% of full scale (model bench
-on a patched copy of commit 894765e at tt, 2026-12-24 22:00 UTC).
+The planted fault reset_dummy_halved draws the reset switch's sum-side dummy
+at half its width, and the pedestal row catches it (183 mV against 50 mV at
+tt on the 0.25 pF range in the CI run above). Its injection cancels in the
+reading, so the model's reading does not move. The smaller dummy leaks less
+out of sum, which raises the model's leakage into sum at 125 C on the 1 pF
+range from 2.31 to 4.14 pA and its droop from 0.099 to 0.164 mV at tt, and
+the leak bench's deck follows within 0.0001 mV. The transistor reading moves
+by 0.43 mV, and the agreement from 0.010 to 0.033% of full scale (model
+bench on a patched copy of commit 894765e at tt, 2026-12-24 22:00 UTC).
 
 The planted fault bias_output_finger_width gives the bias output XNout its
 finger width as w, so it sinks half of the 10 uA from ibp and the
@@ -546,15 +546,14 @@ of this datasheet.
      - 0
 
 The logic bench (benches/logic_tb.sv) drives every range with every pair of
-hi and lo, fix with each fix_range code, resets at 19 slot positions and
-240 random conversions, and compares every output in every slot with a
-reference model of the slot table and range rule. It also reports any
-switch or comparator control that changes on the edge on which smpr or smps
-falls. The reset test
-(benches/logic_reset_tb.sv) asserts rst_n before the first clock edge and
-in mid-conversion, with the inputs known and unknown. The planted fault
-range_down_on_hi, the down step taken from hi in place of lo, gives 12,794
-mismatches.
+hi and lo, fix with each fix_range code, resets at 19 slot positions and 240
+random conversions, and compares every output in every slot with a reference
+model of the slot table and range rule. It also reports any switch or
+comparator control that changes on the edge on which smpr or smps falls. The
+reset test (benches/logic_reset_tb.sv) asserts rst_n before the first clock
+edge and in mid-conversion, with the inputs known and unknown. The planted
+fault range_down_on_hi, the down step taken from hi in place of lo, gives
+12,794 mismatches.
 
 7. Layout
 ---------
