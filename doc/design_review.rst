@@ -18,8 +18,8 @@ from a review of the drawn core, which ran each failing case before it was
 recorded, and finding 30 from the fine_zero row that its repairs added.
 Findings 31 to 37 come from a review of the model, logic and flow as built,
 with every bench timed alone at tt on one thread. Finding 38 came from an
-ADC that samples a few nanoseconds after the strobe's fall, and finding 39
-from the comparators' transistor voltages. The table below lists
+ADC that samples a few nanoseconds after the strobe's fall, and findings 39
+and 40 from the comparators' transistor voltages. The table below lists
 every finding that held, its failing case, its severity, the fix and the
 test or run that covers it.
 
@@ -373,3 +373,9 @@ test or run that covers it.
      - Loads switched by cth, cmp a slot longer, slow latch clock, ratioed
        SR latch (design note 38).
      - comparator_voltage, unmet at fast_hot.
+   * - 40
+     - The open item on comparator_voltage described sub-nanosecond edges;
+       x1 and x2 float below avss for most of slot 28.
+     - Minor
+     - Datasheet, pending list and design note 38 corrected.
+     - Documents only.
