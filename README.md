@@ -86,8 +86,9 @@ Every conversion read within 1% of full scale of Vp(Cx - Cref)/(N Cu).
 Worked from each corner's ramp_readings.csv and Cu with the ramp's own
 formula, the largest reading errors were 1.40 mV at tt, 1.29 mV at slow_cold
 and 1.92 mV at fast_hot, against 10 mV, both at the strobe edges and with
-both samples 2, 5 or 20 ns late. The ramps took 19 to 22 minutes a corner. The five planted faults were caught by these rows (figure of the
-worst corner): bias_resistor_length by settling (6.38 us),
+both samples 2, 5 or 20 ns late. The ramps took 19 to 22 minutes a corner.
+The five planted faults were caught by these rows (figure of the worst
+corner): bias_resistor_length by settling (6.38 us),
 bias_output_finger_width by supply_rejection (0.128 fF/mV),
 reset_dummy_halved by pedestal (265 mV), sum_beside_out by
 sum_vout_coupling (3.55 fF) and range_down_on_hi by the logic bench (12,794
