@@ -39,9 +39,9 @@ Run: the clean-clone `.ci/run` of commit 33a916c, with an empty HOME and the
 locked limits beside it, started 2026-12-25 at 09:51 UTC and timed with
 `/usr/bin/time -v`. It passed in 29.1 minutes on 8 cores and 150.0 minutes
 of CPU (Design notes, note 30), with all five planted faults caught. A
-second clean-clone run, of commit 700a56d (10:38 UTC), which differs only in
-documents, gave every figure the same and took 31.4 minutes and 174.5
-minutes of CPU.
+second and a third clean-clone run, of commits 700a56d (10:38 UTC) and
+3d9d48d (13:17 UTC), which differ only in documents, gave every figure the
+same and took 31.4 and 26.2 minutes and 174.5 and 138.3 minutes of CPU.
 `signoff run` ended with SIGNOFF PASS for ota, tg_rst and cf_bank and with
 SIGNOFF OPEN for havcap, because the comparator_voltage row misses at
 fast_hot and stands on the pending list (Design notes, note 38). Rows that
@@ -170,8 +170,9 @@ PATH, the package installation included; that clean-clone timing has not
 been repeated.
 `make test` runs the measurement, model and logic tests and then `signoff
 run` on signoff/havcap.toml and on the three drawn blocks' configurations.
-It took 29.1 and 31.4 minutes on 8 cores and 150.0 and 174.5 minutes of
-CPU in the two runs of section 1. It has not been run on a machine with two cores.
+It took 29.1, 31.4 and 26.2 minutes on 8 cores and 150.0, 174.5 and 138.3
+minutes of CPU in the three runs of section 1. It has not been run on a
+machine with two cores.
 The main run simulates every bench at the three locked corners (and 30
 mismatch samples a corner for the offset row), runs the model bench, the
 Icarus logic benches and the OpenROAD flow on havcap_logic, judges each
