@@ -586,5 +586,6 @@ The items below are still open and are on the project's pending list.
      - 3.74 V against 3.6 V after five recorded attempts (Design notes,
        notes 38 and 39). At a 3.6 V supply the latch nodes x1 and x2 float
        below avss from the fall of cth to the precharge, most of slot 28, by
-       up to 0.14 V at fast_hot and 0.28 V at ff, 3.6 V, -40 C (3.88 V,
+       up to 0.14 V at fast_hot and 0.28 V at ff, 3.6 V, -40 C (3.88 V;
+       `signoff sim signoff/havcap.toml stress`, 2026-12-25 09:53 UTC,
        Design notes, note 38)
